@@ -1,0 +1,3 @@
+about = "inv_x4 as generated"
+cell = "inv_x4"
+expect = "pass"

@@ -1,0 +1,109 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from mesoring import kit
+from mesoring.cells import catalogue
+from mesoring.cells.base import ring_figures
+from mesoring.layout.frame import ntap_ring, ptap_ring
+from mesoring.template import T
+from mesoring.views import cdl, lef
+
+CELLS = sorted(catalogue())
+
+
+@pytest.fixture(scope="module")
+def designs():
+    return {name: catalogue()[name]() for name in CELLS}
+
+
+def lef_pins(text):
+    pins = {}
+    for name, body in re.findall(r"PIN (\w+)\n(.*?)END \1", text, re.S):
+        pins[name] = [tuple(float(v) for v in rect.split()) for rect in re.findall(r"RECT ([-\d. ]+) ;", body)]
+    return pins
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_signal_pins_on_metal2_tracks_off_the_edges(name, designs):
+    """Design review R5: kit pins are reachable only at x = 0.48 k, so ours sit there too."""
+    design = designs[name]
+    text = lef.lef(design)
+    width = float(re.search(r"SIZE ([\d.]+) BY", text).group(1))
+    for pin, rects in lef_pins(text).items():
+        if pin in ("VDD", "VSS"):
+            continue
+        for x0, _, x1, _ in rects:
+            centre = (x0 + x1) / 2
+            assert round(centre / 0.48, 6) == round(centre / 0.48), f"{pin} at x = {centre}"
+            assert 0 < x0 and x1 < width, f"{pin} touches a cell edge"
+            assert x1 - x0 == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_no_nsd_is_drawn(name, designs):
+    """Design review R6: nSD hides the ntap from the kit's LVS."""
+    canvas = designs[name].canvas
+    number, datatype = kit.layer("nSD.drawing")
+    index = canvas.layout.find_layer(number, datatype)
+    assert index is None or canvas.cell.shapes(index).is_empty()
+
+
+def test_ring_figures_against_a_hand_calculation():
+    # inv_x1 is 1.92 um wide; ptap ring outer 2.22 x 1.96, hole 1.62 x 1.51; ntap outer 2.22 x 2.90, hole 1.62 x 2.45
+    figures = ring_figures(1920)
+    assert figures["ptap1"] == pytest.approx((2.22 * 1.96 - 1.62 * 1.51, 2 * (2.22 + 1.96) + 2 * (1.62 + 1.51)))
+    assert figures["ptap1"] == pytest.approx((1.905, 14.62))
+    assert figures["ntap1"] == pytest.approx((2.469, 18.38))
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cdl_taps_equal_the_drawn_rings(name, designs):
+    design = designs[name]
+    drawn_ptap = ptap_ring(design.width).merged()
+    drawn_ntap = ntap_ring(design.width).merged()
+    figures = ring_figures(design.width)
+    assert figures["ptap1"] == pytest.approx((drawn_ptap.area() * 1e-6, drawn_ptap.perimeter() * 1e-3))
+    assert figures["ntap1"] == pytest.approx((drawn_ntap.area() * 1e-6, drawn_ntap.perimeter() * 1e-3))
+    activ = design.canvas.merged("Activ.drawing")
+    assert (drawn_ptap - activ).is_empty() and (drawn_ntap - activ).is_empty()
+    text = cdl.cdl(design)
+    assert f"ptap1 A={figures['ptap1'][0]:g}p P={figures['ptap1'][1]:g}u" in text
+    assert f"ntap1 A={figures['ntap1'][0]:g}p P={figures['ntap1'][1]:g}u" in text
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_substrate_marker_covers_no_gate(name, designs):
+    canvas = designs[name].canvas
+    gates = canvas.merged("GatPoly.drawing") & canvas.merged("Activ.drawing")
+    assert not gates.is_empty()
+    assert (gates & canvas.merged("Substrate.drawing")).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cdl_devices(name, designs):
+    design = designs[name]
+    drive = int(name.split("_x")[1])
+    text = cdl.cdl(design)
+    assert f".SUBCKT {name} Y A VDD VSS" in text
+    assert f"sg13_lv_nmos w={0.74 * drive:g}u l=0.13u ng={drive}" in text
+    assert f"sg13_lv_pmos w={1.12 * drive:g}u l=0.13u ng={drive}" in text
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_lef_size_is_whole_sites(name, designs):
+    design = designs[name]
+    assert design.width % T.site_width == 0
+    assert f"SIZE {design.width / 1000:g} BY 5.04 ;" in lef.lef(design)
+
+
+def test_widths():
+    assert catalogue()["inv_x1"]().width == 1920
+    assert catalogue()["inv_x4"]().width == 3360
+
+
+def test_sites_file_has_both_sites():
+    text = lef.sites()
+    assert "SITE MesoSite" in text and "SIZE 0.48 BY 5.04 ;" in text
+    assert "ROWPATTERN CoreSite N MesoSite FS ;" in text and "SIZE 0.48 BY 8.82 ;" in text
