@@ -1,0 +1,133 @@
+Design review
+=============
+
+A first review of the plan, before any layout was drawn, looked at normal operation, at limits and
+errors, and at budgets. A second review of the plan followed. Each row below gives the failing case, the fix that
+the plan now carries, and what covers it. Where the part is not built yet, the row names the pending
+row that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Reading a divide-by-64 ring output needs about 96 ring periods, 2.5 to 15 core-hours for ten rings
+       at three corners.
+     - blocker
+     - The signed bench runs about 10 periods with the first divider flip-flop as load. The divider is
+       proved once with an ideal source, and the full run and the sweep are make targets.
+     - Not built. The rings step records the bench times in the README (``rings:*``).
+   * - R2
+     - The weak-buffer fault cannot fail hold on a sound chain, because dfrbp_1 leaves about 150 ps of
+       hold margin at the fast corner and a weaker leaf buffer adds 25 to 60 ps.
+     - blocker
+     - The patch names one buffer and one weaker cell and states the added delay from an STA run. If no
+       legal swap beats the margin, the case stays a listed miss. Nothing is tuned to make it fail.
+     - Not built (``faults:patch:weak_clock_buffer``, ``shift_chain:*``).
+   * - R3
+     - Views written straight into ``views/`` made committed and built one file, so a stale commit could
+       never be caught.
+     - blocker
+     - Views are built into ``build/views/`` and read from there everywhere. ``make views`` refreshes
+       ``views/``.
+     - signoff ``rebuilt`` on every CI run, with ``[[rebuilt]]`` pairing ``views/cdl``, ``views/lef`` and
+       ``views/verilog`` with their ``build/views/`` copies.
+   * - R4
+     - Stock ORFS breaks the sampler: port buffering inserts the kit's 3.78 um buffer, remove_buffers
+       deletes our chains, and there is no clock for a tree.
+     - blocker
+     - Kit cells don't-use, ``DONT_BUFFER_PORTS = 1``, our tie and buffer cells named, dont_touch on every
+       instance, no clock tree, and a test of the masters in ``6_final.odb``.
+     - Not built (``mesoring:routed``).
+   * - R5
+     - Pins at x = 0.24 + 0.48 k put every kit pin off-track in a mixed block.
+     - major
+     - Our pins sit on Metal2 at x = 0.48 k inside the cell, never on an edge, on tracks at offset 0.
+     - ``tests/test_views.py::test_signal_pins_on_metal2_tracks_off_the_edges`` on every cell's LEF, and
+       signoff ``lef``.
+   * - R6
+     - With nSD drawn on the ntap ring the kit's LVS extracts no ntap1 and the NWell floats from VDD.
+     - major
+     - nSD is never drawn. n+ is Activ outside pSD.
+     - ``tests/test_views.py::test_no_nsd_is_drawn`` on every cell. The tap LVS stand-in and its nSD case
+       are not built yet (``library:lvs:tap_devices``).
+   * - R7
+     - The kit's slew index leaves linear interpolation 7.4 to 7.8 % low between 18.6 ps and 96.6 ps.
+     - major
+     - Our slew index adds a point near 40 ps.
+     - Not built (``library:view:liberty``, ``kit_twins:*``).
+   * - R8
+     - A kit-style load grid puts ring stages in its coarsest interval, 7 to 17 % low.
+     - major
+     - Each drive's load grid holds its fanout-of-one load, about N x 4.5 fF.
+     - Not built (``library:view:liberty``, ``testchip:ring:prediction``).
+   * - R9
+     - 22 pads do not fit a 1 mm die, which holds 16 with the stock pad ring.
+     - major
+     - Two kit multiplexer trees bring out one ring and its twin, so 14 pads are used.
+     - Not built (``testchip:padframe:io``).
+   * - R10
+     - The kit ships no NAND2 or flip-flop Liberty above 125 C, so the 150 C prediction had no input.
+     - minor
+     - The twins include sg13g2_nand2_1, the dfrbp_1 CLK capacitance is measured at every corner, and the
+       prediction fails at a corner without a table.
+     - Not built (``testchip:ring:prediction``, ``mesoring_hot:*``).
+
+Second review
+-------------
+
+These cases were found by reading the plan, with no simulation. None of the parts they concern is built
+yet, so each rule is written into the reason of the pending row that holds the part open, and is to be
+shown by the shortest simulation when the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - rule for the part
+     - pending row
+   * - S1
+     - The own ring sits on MesoHybrid rows 8.82 um apart and its twin on CoreSite rows 3.78 um apart,
+       both placed freely. About 2 fF more wire a stage slows the own ring by about 20 %, which the study
+       would report as the cost of the rings.
+     - Both rings are placed by script in the same stage order, and the per-stage difference in extracted
+       wire capacitance is bounded and reported.
+     - ``testchip:ring:ratio``
+   * - S2
+     - The chip may place the ring netlists flat, so the fabricated rings are not the simulated ones.
+     - The chip instantiates each signed-off ring layout as a fixed hard macro, with no cell or route
+       inside it changed.
+     - ``testchip:top:gds``
+   * - S3
+     - One sg13g2_nand2_1 drives an x16 input in ring_x16, about 22 % of the period, so the measured cost
+       of the rings appears to fall with drive.
+     - The enable scales with the ring: parallel kit NAND2 cells totalling drive N, alike in ring and
+       twin.
+     - ``rings:*``
+   * - S4
+     - The datasheet and the ring benches carry no switching energy, so a cell that uses 20 % more energy
+       a transition shows no power cost.
+     - Each datasheet row carries energy per output cycle at equal slew and load, and each ring bench
+       prints supply energy per period beside its twin's.
+     - ``library:view:datasheet``, ``rings:*``
+   * - S5
+     - The twins' median check can hide a factor of 2 in leakage, energy or capacitance, which the own
+       cells and twins would share.
+     - For one cell, input capacitance, leakage and each edge's internal energy are held to an
+       independent simulation, each under its own limit well inside a factor of 2.
+     - ``library:view:liberty``
+   * - S6
+     - A stale fast_1p32V_m40C Liberty in ``views/lib`` passes CI, because only the built copy is read.
+     - The fast Liberty is paired under ``[[rebuilt]]``. Only the 150 C file stays out, and ``make hot``
+       compares it.
+     - ``library:view:liberty``

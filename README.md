@@ -1,0 +1,64 @@
+# Mesoring
+
+Mesoring is a standard-cell library for IHP SG13G2 in which every cell carries its own guard rings: a
+closed ptap ring around the NMOS, tied to VSS, and a closed ntap ring in NWell around the PMOS, tied to
+VDD. The rings follow the latch-up practice of the SiGe extreme-environment designs that the project
+started from (Interface Circuit Designs for Extreme Environments Using SiGe BiCMOS Technology, section 1.4
+and section 2.4, and the SiGe Remote Electronics Unit article, section Technology Platform), where frequent
+well and substrate contacts and guard bands between opposite device types keep the logic out of latch-up
+across a wide temperature range.
+
+The cells are generated in Python with klayout.db on one template (`doc/template.rst`), the MesoSite of
+0.48 um by 5.04 um (twelve Metal1 tracks). The rings of abutted cells merge at the shared side bars and
+rails, so a row keeps every ring closed. Pins are on Metal2 at the kit's track positions, so the cells
+route beside the kit's own in a mixed block. Each cell is to be compared in area, delay and power with the
+kit's `sg13g2_stdcell` cell of equal drive, and a shuttle test chip is to measure what the rings cost
+across temperature.
+
+## Set-up and use
+
+Both commands do all set-up on a fresh machine (a Python virtual environment in `.venv` with klayout.db
+and pytest). The machine's environment sets `PDK=sky130A`, so the kit is named on the command line. Any
+other `PDK`, a missing `PDK_ROOT` or a missing kit folder stops make with a message before anything is
+written.
+
+| command | what it does |
+| --- | --- |
+| `make PDK=ihp-sg13g2` | builds the library into `build/`: layouts in `build/gds/`, CDL, LEF and Verilog in `build/views/` |
+| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, `signoff run` on every configuration, and the pending list |
+
+Other targets: `make PDK=ihp-sg13g2 views` copies `build/views/` into the committed `views/`, which must be
+done before a commit that changes a cell; `ring-check` runs the ring check alone; `flexcell-probe` repeats
+the flexcell evaluation below.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which is its sign-off. The project configures it in
+`signoff/NAME.toml`, with the locked limits included, and writes no runner or test of its own for what
+it checks. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+item that failed is on `signoff/pending`, the one list of what is not met yet, which also holds every cell,
+view, ring and fault of the plan that is not built. No release is cut while it holds a row.
+
+The ring check (`rules/ring_check.lydrc`, run by `make ring-check`) is the project's own. It checks that
+every NMOS gate lies in a hole of a closed ptap region, every PMOS gate in a hole of a closed ntap region
+inside NWell, and that each ring reaches the net labelled VSS or VDD through Cont and Metal1. A missing or
+unreadable layout or report is an error, never a pass.
+
+## Cells
+
+| cell | size, um | area, um2 | kit twin | kit area, um2 | ratio |
+| --- | --- | --- | --- | --- | --- |
+| inv_x1 | 1.92 x 5.04 | 9.68 | sg13g2_inv_1 | 5.44 | 1.78 |
+| inv_x4 | 3.36 x 5.04 | 16.93 | sg13g2_inv_4 | 10.89 | 1.55 |
+
+Areas are from `signoff run signoff/mesoring.toml` (figures `inv_x1.area_um2` and `inv_x4.area_um2`).
+
+## Why klayout.db and not flexcell
+
+FLEXCELL_PROBE
+
+## CI
+
+`.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list.
+
+CI_TIME
