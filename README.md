@@ -55,7 +55,29 @@ Areas are from `signoff run signoff/mesoring.toml` (figures `inv_x1.area_um2` an
 
 ## Why klayout.db and not flexcell
 
-FLEXCELL_PROBE
+The first candidate was PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2. `make PDK=ihp-sg13g2
+flexcell-probe` (study/flexcell_probe.py) draws flexcell's `inv_x1`, `inv_x4` and `buf_x8` on three
+canvases, writes them to GDS and runs `signoff run ... --only drc` on them. The earlier evaluation reported
+15 markers (pSD.d, pSD.e, pSD.f, pSD.j, Cnt.g1) on a 0.48 um by 5.04 um canvas. That set did not come back
+with c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3 and signoff 1.6c, in the run of `make PDK=ihp-sg13g2
+flexcell-probe` made for this README (30 s):
+
+| canvas | inv_x1 | inv_x4 | buf_x8 |
+| --- | --- | --- | --- |
+| flexcell's own, 0.80 x 5.31 um, rails 1.12 um | 0 | 0 | 0 |
+| 0.48 x 5.04 um, flexcell's rails of 1.12 um | 0 | 0 | 0 |
+| 0.48 x 5.04 um, our rails of 0.44 um | 25 | 39 | 141 |
+
+The 205 markers on the last canvas are, by rule: Gat.c 28, CntB.b2 24, Cnt.j 20, CntB.a 20, Cnt.f 16,
+CntB.d 16, Cnt.b 14, pSD.i 14, Cnt.d 12, CntB.a1 10, CntB.h1 10, M1.c1 10, CntB.j 8 and LU.a 3, all at the
+rail taps and the gate ends beside them. The cells were checked alone, as flexcell writes no LEF, so no
+abutment was run.
+
+The deciding reason is topological and does not depend on the marker count. Flexcell runs each gate poly
+straight from the NMOS to the PMOS and places the input contacts between the two diffusions, which is
+exactly where a closed ring must pass. Cutting the poly and bridging it in metal means redrawing the middle
+of every cell, so klayout.db does the whole job and the probe is kept to repeat the comparison on a newer
+flexcell.
 
 ## CI
 
