@@ -66,7 +66,7 @@ flexcell-probe` made for this README (30 s):
 | --- | --- | --- | --- |
 | flexcell's own, 0.80 x 5.31 um, rails 1.12 um | 0 | 0 | 0 |
 | 0.48 x 5.04 um, flexcell's rails of 1.12 um | 0 | 0 | 0 |
-| 0.48 x 5.04 um, our rails of 0.44 um | 25 | 39 | 141 |
+| 0.48 x 5.04 um, our rails of 0.44 um | 24 | 39 | 142 |
 
 The 205 markers on the last canvas are, by rule: Gat.c 28, CntB.b2 24, Cnt.j 20, CntB.a 20, Cnt.f 16,
 CntB.d 16, Cnt.b 14, pSD.i 14, Cnt.d 12, CntB.a1 10, CntB.h1 10, M1.c1 10, CntB.j 8 and LU.a 3, all at the
