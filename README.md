@@ -83,4 +83,10 @@ flexcell.
 
 `.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list.
 
-CI_TIME
+| step | cost in `.ci/run` on a fresh clone of commit 02f28b5, empty HOME, 8 cores |
+| --- | --- |
+| whole `.ci/run`, including the virtual environment | 65 s wall, 96 s of CPU |
+| Python tests (ring check cases drawn with the generator) | 34 s |
+| `signoff run signoff/mesoring.toml` | about 20 s, most of it drc and abutment |
+
+From the CPU total a 2-core machine should take about two minutes. That estimate was not run.
