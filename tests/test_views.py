@@ -1,6 +1,6 @@
 import re
+import tomllib
 
-import klayout.db as db
 import pytest
 
 from mesoring import kit
@@ -107,3 +107,11 @@ def test_sites_file_has_both_sites():
     text = lef.sites()
     assert "SITE MesoSite" in text and "SIZE 0.48 BY 5.04 ;" in text
     assert "ROWPATTERN CoreSite N MesoSite FS ;" in text and "SIZE 0.48 BY 8.82 ;" in text
+
+
+def test_cell_lists_agree(root):
+    makefile = (root / "Makefile").read_text()
+    make_cells = re.search(r"^CELLS := (.+)$", makefile, re.M).group(1).split()
+    with (root / "signoff" / "mesoring.toml").open("rb") as handle:
+        signoff_cells = tomllib.load(handle)["library"]["cells"]
+    assert sorted(make_cells) == sorted(signoff_cells) == CELLS

@@ -20,12 +20,6 @@ def ntap_ring(width):
                 (half, bottom + T.middle_bar, width - half, T.height - half))
 
 
-def ring_figures(region):
-    """Area (um2) and perimeter (um) of a ring as the template states it."""
-    merged = region.merged()
-    return merged.area() * 1e-6, merged.perimeter() * 1e-3
-
-
 def strap_contacts(top_limit, rail_y, direction):
     """Contact centres up (or down) an edge bar from a rail, pitched by Cnt.a + Cnt.b."""
     centres = []
