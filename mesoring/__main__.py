@@ -7,6 +7,7 @@ from . import kit
 
 def build_cells(build, names):
     from .cells import catalogue
+    from .template import T
     from .views import cdl, lef, verilog
 
     cells = catalogue()
@@ -23,8 +24,7 @@ def build_cells(build, names):
         (views / "cdl" / f"{name}.cdl").write_text(cdl.cdl(design))
         (views / "lef" / f"{name}.lef").write_text(lef.lef(design))
         (views / "verilog" / f"{name}.v").write_text(verilog.verilog(design))
-        print(f"{name}: {design.width / 1000:.2f} x {5.04:.2f} um, "
-              f"{design.area_um2:.2f} um2")
+        print(f"{name}: {design.width / 1000:.2f} x {T.height / 1000:.2f} um, {design.area_um2:.2f} um2")
 
 
 def main(argv=None):

@@ -17,7 +17,7 @@ class Mos:
     model: str
     width: int  # nm, all fingers together
     fingers: int
-    length: int = 130
+    length: int
 
 
 @dataclass
@@ -56,9 +56,6 @@ class Design:
     def area_um2(self):
         return self.width * T.height * 1e-6
 
-    def pin(self, name):
-        return next(pin for pin in self.pins if pin.name == name)
-
 
 def ring_figures(width):
     """Area and perimeter of the ptap and ntap rings from the template's numbers, not from drawn shapes."""
@@ -79,11 +76,10 @@ def start(name, sites):
     """A new design with the template frame drawn and the ring taps listed."""
     width = sites * T.site_width
     canvas = Canvas(name)
-    draw_frame(canvas, width)
+    rails = draw_frame(canvas, width)
     design = Design(name, width, canvas)
-    half = T.rail_width // 2
-    design.pins.append(Pin("VDD", "INOUT", "POWER", "Metal1", [(0, T.height - half, width, T.height + half)]))
-    design.pins.append(Pin("VSS", "INOUT", "GROUND", "Metal1", [(0, -half, width, half)]))
+    design.pins.append(Pin("VDD", "INOUT", "POWER", "Metal1", [rails["VDD"]]))
+    design.pins.append(Pin("VSS", "INOUT", "GROUND", "Metal1", [rails["VSS"]]))
     figures = ring_figures(width)
     design.taps.append(Tap("R0", "VSS", "sub!", "ptap1", *figures["ptap1"]))
     design.taps.append(Tap("R1", "VDD", "well", "ntap1", *figures["ntap1"]))

@@ -68,8 +68,8 @@ def inverter(drive):
     signal_pin(design, "Y", "OUTPUT", y_x, y_low, y_high)
 
     design.devices = [
-        Mos("MN0", "Y", "A", "VSS", "sub!", "sg13_lv_nmos", T.nmos_width * fingers, fingers),
-        Mos("MP0", "Y", "A", "VDD", "well", "sg13_lv_pmos", T.pmos_width * fingers, fingers),
+        Mos("MN0", "Y", "A", "VSS", "sub!", "sg13_lv_nmos", T.nmos_width * fingers, fingers, T.gate_length),
+        Mos("MP0", "Y", "A", "VDD", "well", "sg13_lv_pmos", T.pmos_width * fingers, fingers, T.gate_length),
     ]
     design.verilog = "not (Y, A);"
     design.ports = ["Y", "A", "VDD", "VSS"]

@@ -37,7 +37,7 @@ def contact(canvas, x, y):
 
 
 def draw_frame(canvas, width):
-    """Rails, rings and their straps, wells, implants, tap recognition and boundary."""
+    """Rails, rings and their straps, wells, implants, tap recognition and boundary; returns the rail boxes."""
     height = T.height
     half_rail = T.rail_width // 2
     half_bar = T.tap_bar // 2
@@ -47,9 +47,11 @@ def draw_frame(canvas, width):
 
     # BOUNDARY AND RAILS
     canvas.box("prBoundary.boundary", 0, 0, width, height)
+    rails = {}
     for net, y in (("VSS", 0), ("VDD", height)):
-        canvas.box("Metal1.drawing", 0, y - half_rail, width, y + half_rail)
-        canvas.box("Metal1.pin", 0, y - half_rail, width, y + half_rail)
+        rails[net] = (0, y - half_rail, width, y + half_rail)
+        canvas.box("Metal1.drawing", *rails[net])
+        canvas.box("Metal1.pin", *rails[net])
         canvas.label("Metal1.text", net, width // 2, y)
 
     # RINGS
@@ -92,4 +94,4 @@ def draw_frame(canvas, width):
     canvas.label("TEXT.drawing", "sub!", width // 2, T.ptap_middle + T.middle_bar // 2)
     canvas.label("TEXT.drawing", "well", width // 2, T.ntap_middle + T.middle_bar // 2)
 
-    return ptap, ntap
+    return rails
