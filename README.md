@@ -83,10 +83,10 @@ flexcell.
 
 `.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list.
 
-| step | cost in `.ci/run` on a fresh clone of commit 02f28b5, empty HOME, 8 cores |
+| step | cost in `.ci/run` on a fresh clone of commit d574eaf, empty HOME, 8 cores |
 | --- | --- |
-| whole `.ci/run`, including the virtual environment | 65 s wall, 96 s of CPU |
-| Python tests (ring check cases drawn with the generator) | 34 s |
+| whole `.ci/run`, including the virtual environment | 70 s wall, 117 s of CPU (user and system) |
+| Python tests (ring check cases drawn with the generator) | 35 s |
 | `signoff run signoff/mesoring.toml` | about 20 s, most of it drc and abutment |
 
 From the CPU total a 2-core machine should take about two minutes. That estimate was not run.
