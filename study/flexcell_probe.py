@@ -5,13 +5,12 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 from collections import defaultdict
 from importlib import metadata
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = Path("study/flexcell_probe.toml")
+NAME = "flexcell_probe"
 PACKAGES = ("c4m-flexcell", "c4m-pdk-ihpsg13g2", "PDKMaster", "pdkmaster-io-klayout")
 CELLS = (("inv", 1), ("inv", 4), ("buf", 8))
 MESOSITE = (0.48, 5.04)  # site width and cell height, um
@@ -107,41 +106,18 @@ def build_cells(build):
 
 
 # SIGNOFF CONFIGURATION
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list) and not any(isinstance(item, dict) for item in value):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    raise ProbeError(f"{TEMPLATE} holds a value that the probe cannot write back: {value!r}")
-
-
-def toml_text(config):
-    lines, tables = [], []
-    for key, value in config.items():
-        if isinstance(value, dict):
-            tables.append((key, value))
-        else:
-            lines.append(f"{key} = {toml_value(value)}")
-    for key, table in tables:
-        lines += ["", f"[{key}]"]
-        for name, value in table.items():
-            if isinstance(value, dict):
-                raise ProbeError(f"{TEMPLATE} has a nested table [{key}.{name}], which the probe cannot write back")
-            lines.append(f"{name} = {toml_value(value)}")
-    return "\n".join(lines) + "\n"
-
-
 def write_config(build, cells):
-    config = tomllib.loads((ROOT / TEMPLATE).read_text())
-    config.setdefault("vars", {})["build"] = os.path.relpath(build, ROOT)
-    config.setdefault("library", {})["cells"] = cells
-    path = build / "flexcell_probe.toml"
-    path.write_text(toml_text(config))
-    return path, config.get("name", path.stem)
+    # The cells are judged as blocks (row = false) because flexcell writes no LEF and a row
+    # cell needs one. With no library.tap on IHP, drc lays a row cell alone all the same.
+    folder = os.path.relpath(build, ROOT)
+    path = build / f"{NAME}.toml"
+    path.write_text(
+        f'kind = "cells"\nkit = "ihp-sg13g2"\nname = "{NAME}"\n\n[library]\n'
+        f"cells = {json.dumps(cells)}\n"
+        f'layout = "{folder}/gds/{{cell}}.gds"\n'
+        f'schematic = "{folder}/spice/{{cell}}.spice"\n'
+        f"row = false\n")
+    return path, NAME
 
 
 # SIGNOFF RUN
