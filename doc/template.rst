@@ -30,13 +30,19 @@ Rings
 The NMOS sits inside a closed ptap ring and the PMOS inside a closed ntap ring in NWell. Each ring has four
 bars:
 
-- an outer bar centred on the rail, contacted to it once a site (x = 0.48 k),
+- an outer bar centred on the rail, contacted to it once a site at x = 0.24 + 0.48 k,
 - two vertical bars centred on the cell's side edges, so that abutted cells share them as rows share a
   rail,
 - an uncontacted middle bar between the devices, which the input and output cross on Metal1.
 
-The vertical bars are contacted all the way up and carry Metal1 straps into the rail, so that the middle
-bar reaches its rail through the side bars, Cont and Metal1. A strap straddles the cell edge in the
+The rail contacts sit where every ``sg13g2_stdcell`` cell taps its rails. In a ``MesoHybrid`` row pair
+a kit row shares a rail with ours, and contacts at x = 0.48 k stood 0.08 um from the kit's, against the
+0.18 um of Cnt.b (design review R11). With both sets in one phase they coincide. The vertical bars are
+contacted from one contact pitch above the rail line, which keeps their first contact 0.197 um
+(corner to corner) from the nearest rail contact, and they carry Metal1 straps into the rail, so that the
+middle bar reaches its rail through the side bars, Cont and Metal1. In a row every site still has one
+rail contact on each ring and each side bar as many contacts as before. A cell alone has one contact
+fewer on each ring, because the corner contacts that two neighbours used to share are gone. A strap straddles the cell edge in the
 same way as its bar, and in a row the two halves meet. The gate poly of each device stays inside its
 own ring, where a poly strap joins the fingers and is contacted above source column 0. The input crosses
 both middle bars on Metal1 from one gate contact to the other.
@@ -80,6 +86,8 @@ tap_bar             0.3      Cnt.a + 2 Cnt.c: a contacted bar
 middle_bar          0.15     Act.a: the middle bars carry no contact
 tap_psd_enclosure   0.03     pSD.c1
 contact_pitch       0.34     Cnt.a + Cnt.b
+rail_contact_phase  0.24     rail contacts at x = 0.24 + 0.48 k, where the kit's cells tap their rails (Cnt.b in MesoHybrid rows)
+strap_contact_start 0.34     side-bar contacts start one contact pitch from the rail line
 nmos_bottom         0.48     pSD.j from the bottom pSD band (bar/2 + pSD.c1)
 nmos_width          0.74     the kit's inv_1 NMOS finger
 nmos_gate_contact   1.36     Cnt.e above the NMOS

@@ -50,6 +50,9 @@ def table():
     middle_bar = put("middle_bar", rule("Act.a"), "Act.a: the middle bars carry no contact")
     tap_psd = put("tap_psd_enclosure", rule("pSD.c1"), "pSD.c1")
     contact_pitch = put("contact_pitch", rule("Cnt.a") + rule("Cnt.b"), "Cnt.a + Cnt.b")
+    put("rail_contact_phase", site_width // 2,
+        "rail contacts at x = 0.24 + 0.48 k, where the kit's cells tap their rails (Cnt.b in MesoHybrid rows)")
+    put("strap_contact_start", contact_pitch, "side-bar contacts start one contact pitch from the rail line")
 
     # NMOS STACK, FROM THE VSS RAIL UP
     ptap_bottom_top = bar // 2

@@ -1,6 +1,7 @@
 import re
 import tomllib
 
+import klayout.db as db
 import pytest
 
 from mesoring import kit
@@ -48,6 +49,23 @@ def test_no_nsd_is_drawn(name, designs):
     number, datatype = kit.layer("nSD.drawing")
     index = canvas.layout.find_layer(number, datatype)
     assert index is None or canvas.cell.shapes(index).is_empty()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_rail_contacts_in_the_kit_phase(name, designs):
+    """Design review R11: kit cells tap their rails at x = 0.24 + 0.48 k, so ours must keep Cnt.b to them."""
+    design = designs[name]
+    contacts = design.canvas.merged("Cont.drawing")
+    rail_lines = (0, T.height)
+    on_rails = [polygon.bbox() for polygon in contacts.each() if polygon.bbox().center().y in rail_lines]
+    assert len(on_rails) == 2 * design.width // T.site_width
+    assert all(box.center().x % 480 == 240 for box in on_rails)
+    size = kit.rule_nm("Cnt.a") // 2
+    kit_contacts = db.Region()
+    for x in range(-240, design.width + 481, 480):
+        for y in rail_lines:
+            kit_contacts.insert(db.Box(x - size, y - size, x + size, y + size))
+    assert (contacts + kit_contacts).merged().space_check(kit.rule_nm("Cnt.b")).is_empty()
 
 
 def test_ring_figures_against_a_hand_calculation():

@@ -21,9 +21,9 @@ def ntap_ring(width):
 
 
 def strap_contacts(top_limit, rail_y, direction):
-    """Contact centres up (or down) an edge bar from a rail, pitched by Cnt.a + Cnt.b."""
+    """Contact centres up (or down) an edge bar, from one contact pitch off the rail."""
     centres = []
-    y = rail_y
+    y = rail_y + direction * T.strap_contact_start
     half = rule("Cnt.a") // 2
     while (direction > 0 and y + half <= top_limit) or (direction < 0 and y - half >= top_limit):
         centres.append(y)
@@ -60,8 +60,8 @@ def draw_frame(canvas, width):
     canvas.region("Activ.drawing", ptap)
     canvas.region("Activ.drawing", ntap)
 
-    # RAIL CONTACTS ON THE OUTER BARS, ONE A SITE AND SHARED AT THE EDGES
-    for x in range(0, width + 1, T.site_width):
+    # RAIL CONTACTS ON THE OUTER BARS, ONE A SITE IN THE KIT'S PHASE
+    for x in range(T.rail_contact_phase, width, T.site_width):
         contact(canvas, x, 0)
         contact(canvas, x, height)
 
