@@ -131,3 +131,30 @@ shown by the shortest simulation when the part is built.
      - The fast Liberty is paired under ``[[rebuilt]]``. Only the 150 C file stays out, and ``make hot``
        compares it.
      - ``library:view:liberty``
+
+Found by probe after the first cells
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R11
+     - Every kit cell contacts its rails at x = 0.24 + 0.48 k and our frame did so at x = 0.48 k, with
+       the side-bar contacts starting on the rail line. Where a CoreSite row and a flipped MesoSite row
+       share a rail the two sets stand 0.08 um apart, against 0.18 um for Cnt.b. ``make hybrid-drc`` on
+       the earlier frame (commit 589ab33) found 154 Cnt.b markers on each shared rail, VDD and VSS, for
+       inv_x1 and inv_x4 in both flips. signoff's ``abutment`` joins kit cells only of the cell's own
+       height, so it passed.
+     - Rail contacts at x = 0.24 + 0.48 k (``rail_contact_phase``) and side-bar contacts from one contact
+       pitch above the rail (``strap_contact_start``). The same ``make hybrid-drc`` run on the new frame
+       finds no marker.
+     - ``make hybrid-drc`` in ``make test``, with ``tests/test_hybrid_drc.py`` (the earlier phase must
+       fail with Cnt.b on both rails, every cell must pass), and
+       ``tests/test_views.py::test_rail_contacts_in_the_kit_phase``. It stands in under the ``tool:``
+       row ``library:abutment:hybrid`` until the first MesoHybrid block (rings, shift chain) is judged
+       by signoff.

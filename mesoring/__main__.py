@@ -36,6 +36,9 @@ def main(argv=None):
     ring = commands.add_parser("ring-check", help="run rules/ring_check.lydrc on each layout")
     ring.add_argument("--work", type=Path, default=Path("build/ring_check"))
     ring.add_argument("layouts", nargs="*")
+    hybrid = commands.add_parser("hybrid-drc", help="the kit's DRC on MesoHybrid rows of each layout between kit rows")
+    hybrid.add_argument("--work", type=Path, default=Path("build/hybrid_drc"))
+    hybrid.add_argument("layouts", nargs="*")
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
     args = parser.parse_args(argv)
 
@@ -45,6 +48,9 @@ def main(argv=None):
     elif args.command == "ring-check":
         from . import ringcheck
         return ringcheck.main(args.layouts, args.work)
+    elif args.command == "hybrid-drc":
+        from . import hybrid
+        return hybrid.main(args.layouts, args.work)
     return 0
 
 

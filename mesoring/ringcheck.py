@@ -2,6 +2,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import lyrdb
+
 DECK = Path(__file__).resolve().parent.parent / "rules" / "ring_check.lydrc"
 RULES = ("ring.nmos", "ring.pmos", "ring.no_ptap", "ring.no_ntap", "ring.vss", "ring.vdd")
 
@@ -11,20 +13,8 @@ class RingCheckError(Exception):
 
 
 def read_report(path):
-    import klayout.rdb as rdb
-
-    if not path.is_file():
-        raise RingCheckError(f"no report at {path}")
-    database = rdb.ReportDatabase("")
-    try:
-        database.load(str(path))
-    except RuntimeError as error:
-        raise RingCheckError(f"unreadable report {path}: {error}") from None
-    counts = {category.name(): category.num_items() for category in database.each_category()}
-    missing = [name for name in RULES if name not in counts]
-    if missing:
-        raise RingCheckError(f"report {path} has no section for {', '.join(missing)}")
-    return counts
+    database = lyrdb.load(path, RULES, RingCheckError)
+    return {category.name(): category.num_items() for category in database.each_category()}
 
 
 def check(gds, workdir):

@@ -25,11 +25,11 @@ written.
 | command | what it does |
 | --- | --- |
 | `make PDK=ihp-sg13g2` | builds the library into `build/`: layouts in `build/gds/`, CDL, LEF and Verilog in `build/views/` |
-| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, `signoff run` on every configuration, and the pending list |
+| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, hybrid-row DRC, `signoff run` on every configuration, and the pending list |
 
 Other targets: `make PDK=ihp-sg13g2 views` copies `build/views/` into the committed `views/`, which must be
-done before a commit that changes a cell; `ring-check` runs the ring check alone; `flexcell-probe` repeats
-the flexcell evaluation below.
+done before a commit that changes a cell; `ring-check` and `hybrid-drc` run those checks alone;
+`flexcell-probe` repeats the flexcell evaluation below.
 
 ## Sign-off
 
@@ -43,6 +43,17 @@ The ring check (`rules/ring_check.lydrc`, run by `make ring-check`) is the proje
 every NMOS gate lies in a hole of a closed ptap region, every PMOS gate in a hole of a closed ntap region
 inside NWell, and that each ring reaches the net labelled VSS or VDD through Cont and Metal1. A missing or
 unreadable layout or report is an error, never a pass.
+
+The hybrid-row check (`make hybrid-drc`, mesoring/hybrid.py) stands in for a check that signoff cannot
+make. signoff's abutment joins kit cells only of the cell's own height, so it never sees a `MesoHybrid`
+row pair, where a CoreSite row and a flipped MesoSite row share a rail. The check places each built cell,
+in both flips (FS and S), in a MesoSite row between two rows of fixed kit cells (sg13g2_inv_1, dfrbp_1,
+nand2_1, buf_4, inv_4, tiehi, inv_16, fill_1 and inv_1, reversed in the upper row), so that our row shares
+VDD below and VSS above. It adds the same kit rows alone, then runs the kit's KLayout DRC deck from
+`$PDK_ROOT` (deep mode, density off, one process, through `$PYTHON_EXE`) once on the whole arrangement,
+and counts markers by stack, rule and shared rail. Any marker fails, the kit rows alone included, and a
+missing layout, a failed run or a report without the Cnt.b and Cnt.b1 sections is an error. It is listed
+as `library:abutment:hybrid` in `signoff/pending` until the first MesoHybrid block is judged by signoff.
 
 ## Cells
 
