@@ -42,10 +42,12 @@ contacted from one contact pitch above the rail line, which keeps their first co
 (corner to corner) from the nearest rail contact, and they carry Metal1 straps into the rail, so that the
 middle bar reaches its rail through the side bars, Cont and Metal1. In a row every site still has one
 rail contact on each ring and each side bar as many contacts as before. A cell alone has one contact
-fewer on each ring, because the corner contacts that two neighbours used to share are gone. A strap straddles the cell edge in the
-same way as its bar, and in a row the two halves meet. The gate poly of each device stays inside its
-own ring, where a poly strap joins the fingers and is contacted above source column 0. The input crosses
-both middle bars on Metal1 from one gate contact to the other.
+fewer on each ring, because the rail line held one contact more than the cell has sites (two of them on
+the corners that neighbours share) and now holds one a site.
+
+A strap straddles the cell edge in the same way as its bar, and in a row the two halves meet. The gate
+poly of each device stays inside its own ring, where a poly strap joins the fingers and is contacted
+above source column 0. The input crosses both middle bars on Metal1 from one gate contact to the other.
 
 Wells and implants
 ------------------
