@@ -57,7 +57,7 @@ STACKS = [hybrid.Stack("inv_x1 FS", db.DBox(-5, -5, 45, 17.6), {"VDD": 3.78, "VS
           hybrid.Stack("inv_x1 S", db.DBox(-5, 17.6, 45, 40.2), {"VDD": 26.4, "VSS": 31.44})]
 
 
-def write_report(path, markers, top=hybrid.TOP, sections=hybrid.SECTIONS):
+def write_report(path, markers, sections=hybrid.SECTIONS):
     database = rdb.ReportDatabase("test")
     cells = {}
     categories = {name: database.create_category(name) for name in sections}
