@@ -7,7 +7,7 @@ BUILD := build
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP_PYTHON ?= python3
-CELLS := inv_x1 inv_x4
+CELLS := inv_x1 inv_x4 buf_x8 clkbuf_x16 tiehi tielo fill
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 CONFIGS := signoff/mesoring.toml
 

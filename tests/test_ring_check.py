@@ -2,6 +2,7 @@ import pytest
 
 from drawing import draw_case, load_cases, load_misses
 from mesoring import ringcheck
+from mesoring.cells import catalogue
 
 CASES = load_cases("ring_check")
 MISSES = load_misses("ring_check")
@@ -25,6 +26,14 @@ def test_ring_check_case(name, case, tmp_path):
         assert markers, "the check found nothing"
         for rule in case["says"]:
             assert rule in markers, f"{rule} missing from {markers}"
+
+
+@pytest.mark.parametrize("cell", sorted(catalogue()))
+def test_every_cell_is_clean(cell, tmp_path):
+    if cell in MISSES:
+        pytest.xfail(f"listed miss: {MISSES[cell]}")
+    layout = draw_case({"cell": cell}, tmp_path / "gds")
+    assert ringcheck.check(layout, tmp_path / "work") == {}
 
 
 def test_every_case_is_decided():

@@ -79,9 +79,9 @@ def test_ring_figures_against_a_hand_calculation():
 @pytest.mark.parametrize("name", CELLS)
 def test_cdl_taps_equal_the_drawn_rings(name, designs):
     design = designs[name]
-    drawn_ptap = ptap_ring(design.width).merged()
-    drawn_ntap = ntap_ring(design.width).merged()
-    figures = ring_figures(design.width)
+    drawn_ptap = ptap_ring(design.width, design.solid).merged()
+    drawn_ntap = ntap_ring(design.width, design.solid).merged()
+    figures = ring_figures(design.width, design.solid)
     assert figures["ptap1"] == pytest.approx((drawn_ptap.area() * 1e-6, drawn_ptap.perimeter() * 1e-3))
     assert figures["ntap1"] == pytest.approx((drawn_ntap.area() * 1e-6, drawn_ntap.perimeter() * 1e-3))
     activ = design.canvas.merged("Activ.drawing")
@@ -95,12 +95,12 @@ def test_cdl_taps_equal_the_drawn_rings(name, designs):
 def test_substrate_marker_covers_no_gate(name, designs):
     canvas = designs[name].canvas
     gates = canvas.merged("GatPoly.drawing") & canvas.merged("Activ.drawing")
-    assert not gates.is_empty()
+    assert gates.is_empty() == (not designs[name].devices)
     assert (gates & canvas.merged("Substrate.drawing")).is_empty()
 
 
-@pytest.mark.parametrize("name", CELLS)
-def test_cdl_devices(name, designs):
+@pytest.mark.parametrize("name", [name for name in CELLS if name.startswith("inv_")])
+def test_inverter_devices(name, designs):
     design = designs[name]
     drive = int(name.split("_x")[1])
     text = cdl.cdl(design)
@@ -116,9 +116,43 @@ def test_lef_size_is_whole_sites(name, designs):
     assert f"SIZE {design.width / 1000:g} BY 5.04 ;" in lef.lef(design)
 
 
+def test_buffer_devices(designs):
+    text = cdl.cdl(designs["buf_x8"])
+    assert ".SUBCKT buf_x8 X A VDD VSS" in text
+    assert "MN0 net1 A VSS sub! sg13_lv_nmos w=2.22u l=0.13u ng=3" in text
+    assert "MP1 X net1 VDD well sg13_lv_pmos w=8.96u l=0.13u ng=8" in text
+    text = cdl.cdl(designs["clkbuf_x16"])
+    assert "MP0 net1 A VDD well sg13_lv_pmos w=8u l=0.13u ng=5" in text
+    assert "MN1 X net1 VSS sub! sg13_lv_nmos w=11.84u l=0.13u ng=16" in text
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_no_gate_on_a_rail(name, designs):
+    for mos in designs[name].devices:
+        assert mos.gate not in ("VDD", "VSS"), f"{name} {mos.name}"
+
+
+def test_ties_hold_their_output_gate_with_a_diode():
+    for name, output, diode in (("tiehi", "L_HI", "sg13_lv_nmos"), ("tielo", "L_LO", "sg13_lv_pmos")):
+        devices = catalogue()[name]().devices
+        holder = [mos for mos in devices if mos.model == diode]
+        driver = [mos for mos in devices if mos.drain == output]
+        assert len(holder) == len(driver) == 1
+        assert holder[0].drain == holder[0].gate == driver[0].gate
+
+
+def test_fill_has_solid_taps_and_no_device(designs):
+    design = designs["fill"]
+    assert design.devices == [] and design.ports == ["VDD", "VSS"]
+    activ = design.canvas.merged("Activ.drawing")
+    assert activ.holes().is_empty()
+    assert "CLASS CORE SPACER ;" in lef.lef(design)
+
+
 def test_widths():
-    assert catalogue()["inv_x1"]().width == 1920
-    assert catalogue()["inv_x4"]().width == 3360
+    widths = {name: catalogue()[name]().width for name in CELLS}
+    assert widths == {"inv_x1": 1920, "inv_x4": 3360, "buf_x8": 7200, "clkbuf_x16": 12480,
+                      "tiehi": 1920, "tielo": 1920, "fill": 480}
 
 
 def test_sites_file_has_both_sites():

@@ -51,19 +51,23 @@ class Design:
     taps: list = field(default_factory=list)
     ports: list = field(default_factory=list)  # schematic order, as the kit's cells
     verilog: str = ""
+    lef_class: str = "CORE"
+    solid: bool = False  # tap regions without holes (fill)
 
     @property
     def area_um2(self):
         return self.width * T.height * 1e-6
 
 
-def ring_figures(width):
+def ring_figures(width, solid=False):
     """Area and perimeter of the ptap and ntap rings from the template's numbers, not from drawn shapes."""
     bar = T.tap_bar
     ptap_outer = (width + bar, T.ptap_middle + T.middle_bar + bar // 2)
     ptap_inner = (width - bar, T.ptap_middle - bar // 2)
     ntap_outer = (width + bar, T.height + bar // 2 - T.ntap_middle)
     ntap_inner = (width - bar, T.height - bar // 2 - T.ntap_middle - T.middle_bar)
+    if solid:
+        ptap_inner = ntap_inner = (0, 0)
     figures = {}
     for name, outer, inner in (("ptap1", ptap_outer, ptap_inner), ("ntap1", ntap_outer, ntap_inner)):
         area = (outer[0] * outer[1] - inner[0] * inner[1]) * 1e-6
@@ -72,15 +76,15 @@ def ring_figures(width):
     return figures
 
 
-def start(name, sites):
+def start(name, sites, solid=False):
     """A new design with the template frame drawn and the ring taps listed."""
     width = sites * T.site_width
     canvas = Canvas(name)
-    rails = draw_frame(canvas, width)
-    design = Design(name, width, canvas)
+    rails = draw_frame(canvas, width, solid)
+    design = Design(name, width, canvas, solid=solid)
     design.pins.append(Pin("VDD", "INOUT", "POWER", "Metal1", [rails["VDD"]]))
     design.pins.append(Pin("VSS", "INOUT", "GROUND", "Metal1", [rails["VSS"]]))
-    figures = ring_figures(width)
+    figures = ring_figures(width, solid)
     design.taps.append(Tap("R0", "VSS", "sub!", "ptap1", *figures["ptap1"]))
     design.taps.append(Tap("R1", "VDD", "well", "ntap1", *figures["ntap1"]))
     return design

@@ -1,8 +1,23 @@
+from dataclasses import dataclass
+
 from ..layout.mos import FingerRow, contact_centres, draw_column, draw_gate_strap, draw_row
 from ..template import T, rule
 from .base import Mos, signal_pin, sites_for, start
 
 DRIVES = (1, 4)
+
+
+@dataclass
+class Stage:
+    """An inverting stage as drawn: its Metal1 gate column and drain columns."""
+
+    gate_x: int
+    drains: list
+    right: int  # right edge of the diffusions
+
+
+def row_length(fingers):
+    return FingerRow(0, fingers, T.nmos_bottom, T.nmos_width).length
 
 
 def pin_track(design, low, high, centre):
@@ -14,42 +29,42 @@ def pin_track(design, low, high, centre):
     return min(tracks, key=lambda x: (abs(x - centre), x))
 
 
-def inverter(drive):
-    """inv_xN: N fingers of the kit's inv_1 pair, gates joined in poly inside each ring."""
-    name = f"inv_x{drive}"
-    fingers = drive
-    probe = FingerRow(0, fingers, T.nmos_bottom, T.nmos_width)
-    design = start(name, sites_for(probe.length))
+def centred(design, length):
+    return (design.width - length) // 2 // rule("grid") * rule("grid")
+
+
+def draw_stage(design, x0, fingers, pmos_width=T.pmos_width):
+    """N fingers of the inv_1 pair from x0, gates joined in poly inside each ring and in Metal1 across them."""
     canvas = design.canvas
-    width = design.width
-    x0 = (width - probe.length) // 2 // rule("grid") * rule("grid")
     nmos = FingerRow(x0, fingers, T.nmos_bottom, T.nmos_width)
-    pmos = FingerRow(x0, fingers, T.pmos_bottom, T.pmos_width)
+    pmos = FingerRow(x0, fingers, T.pmos_bottom, pmos_width)
     half = rule("Cnt.a") // 2
     endcap = rule("M1.c1")
     spacing = rule("M1.b")
+    if pmos.top + rule("Gat.c") + rule("Gat.d") > T.height - T.tap_bar // 2:
+        raise ValueError(f"{design.name}: a PMOS finger of {pmos_width} nm runs into the ntap ring")
 
     # GATES: POLY STRAPS INSIDE EACH RING, CONTACTED ABOVE COLUMN 0
     nmos_gate_y = T.nmos_gate_contact + half
     pmos_gate_y = T.pmos_gate_contact + half
     draw_row(canvas, nmos, nmos_gate_y)
     draw_row(canvas, pmos, pmos_gate_y)
-    a_x = draw_gate_strap(canvas, nmos, nmos_gate_y)
+    gate_x = draw_gate_strap(canvas, nmos, nmos_gate_y)
     draw_gate_strap(canvas, pmos, pmos_gate_y)
-    a_bottom = nmos_gate_y - half - endcap
-    a_top = pmos_gate_y + half + endcap
-    canvas.box("Metal1.drawing", a_x - half, a_bottom, a_x + half, a_top)
+    gate_bottom = nmos_gate_y - half - endcap
+    gate_top = pmos_gate_y + half + endcap
+    canvas.box("Metal1.drawing", gate_x - half, gate_bottom, gate_x + half, gate_top)
 
     # SOURCE AND DRAIN COLUMNS
     enclosure = rule("Cnt.c")
     n_contacts = contact_centres(nmos.bottom + enclosure, nmos.top - enclosure)
-    p_contacts = contact_centres(max(pmos.bottom + enclosure, a_top + spacing + endcap), pmos.top - enclosure)
+    p_contacts = contact_centres(max(pmos.bottom + enclosure, gate_top + spacing + endcap), pmos.top - enclosure)
     n_low = n_contacts[0] - half - endcap
     n_high = n_contacts[-1] + half + endcap
     p_low = p_contacts[0] - half - endcap
     p_high = p_contacts[-1] + half + endcap
-    if n_high + spacing > a_bottom:
-        raise ValueError(f"{name}: NMOS source metal runs into the gate contact")
+    if n_high + spacing > gate_bottom:
+        raise ValueError(f"{design.name}: NMOS source metal runs into the gate contact")
     drains = []
     for k in range(fingers + 1):
         x = nmos.column(k)
@@ -59,17 +74,34 @@ def inverter(drive):
         else:
             draw_column(canvas, x, n_contacts + p_contacts, n_low, p_high)
             drains.append(x)
+    return Stage(gate_x, drains, nmos.x1)
+
+
+def output_pin(design, name, stage):
+    """The output on the Metal2 track nearest the stage's drains, its pad joining them all."""
+    half = rule("Cnt.a") // 2
+    spacing = rule("M1.b")
+    low = stage.drains[0] - half
+    high = stage.drains[-1] + half
+    x = pin_track(design, stage.gate_x + half + spacing, design.width - half - spacing, (low + high) // 2)
+    signal_pin(design, name, "OUTPUT", x, low, high)
+
+
+def inverter(drive):
+    """inv_xN: N fingers of the kit's inv_1 pair."""
+    name = f"inv_x{drive}"
+    length = row_length(drive)
+    design = start(name, sites_for(length))
+    stage = draw_stage(design, centred(design, length), drive)
 
     # PINS: A ON THE FIRST TRACK, Y ON THE TRACK NEAREST THE DRAIN BAR
-    y_low = drains[0] - half
-    y_high = drains[-1] + half
-    signal_pin(design, "A", "INPUT", T.pin_pitch, a_x + half, a_x + half)
-    y_x = pin_track(design, a_x + half + spacing, width - half - spacing, (y_low + y_high) // 2)
-    signal_pin(design, "Y", "OUTPUT", y_x, y_low, y_high)
+    half = rule("Cnt.a") // 2
+    signal_pin(design, "A", "INPUT", T.pin_pitch, stage.gate_x + half, stage.gate_x + half)
+    output_pin(design, "Y", stage)
 
     design.devices = [
-        Mos("MN0", "Y", "A", "VSS", "sub!", "sg13_lv_nmos", T.nmos_width * fingers, fingers, T.gate_length),
-        Mos("MP0", "Y", "A", "VDD", "well", "sg13_lv_pmos", T.pmos_width * fingers, fingers, T.gate_length),
+        Mos("MN0", "Y", "A", "VSS", "sub!", "sg13_lv_nmos", T.nmos_width * drive, drive, T.gate_length),
+        Mos("MP0", "Y", "A", "VDD", "well", "sg13_lv_pmos", T.pmos_width * drive, drive, T.gate_length),
     ]
     design.verilog = "not (Y, A);"
     design.ports = ["Y", "A", "VDD", "VSS"]

@@ -3,21 +3,23 @@ import klayout.db as db
 from ..template import T, rule
 
 
-def ring(outer, inner):
-    return db.Region(db.Box(*outer)) - db.Region(db.Box(*inner))
+def ring(outer, inner=None):
+    """A ring region, or the solid outer box where inner is None."""
+    region = db.Region(db.Box(*outer))
+    return region if inner is None else region - db.Region(db.Box(*inner))
 
 
-def ptap_ring(width):
+def ptap_ring(width, solid=False):
     half = T.tap_bar // 2
     top = T.ptap_middle + T.middle_bar
-    return ring((-half, -half, width + half, top), (half, half, width - half, T.ptap_middle))
+    return ring((-half, -half, width + half, top), None if solid else (half, half, width - half, T.ptap_middle))
 
 
-def ntap_ring(width):
+def ntap_ring(width, solid=False):
     half = T.tap_bar // 2
     bottom = T.ntap_middle
     return ring((-half, bottom, width + half, T.height + half),
-                (half, bottom + T.middle_bar, width - half, T.height - half))
+                None if solid else (half, bottom + T.middle_bar, width - half, T.height - half))
 
 
 def strap_contacts(top_limit, rail_y, direction):
@@ -36,8 +38,11 @@ def contact(canvas, x, y):
     canvas.box("Cont.drawing", x - half, y - half, x + half, y + half)
 
 
-def draw_frame(canvas, width):
-    """Rails, rings and their straps, wells, implants, tap recognition and boundary; returns the rail boxes."""
+def draw_frame(canvas, width, solid=False):
+    """Rails, rings and their straps, wells, implants, tap recognition and boundary; returns the rail boxes.
+
+    A solid frame (the fill cell) has no holes in its tap regions and no device band.
+    """
     height = T.height
     half_rail = T.rail_width // 2
     half_bar = T.tap_bar // 2
@@ -55,8 +60,8 @@ def draw_frame(canvas, width):
         canvas.label("Metal1.text", net, width // 2, y)
 
     # RINGS
-    ptap = ptap_ring(width)
-    ntap = ntap_ring(width)
+    ptap = ptap_ring(width, solid)
+    ntap = ntap_ring(width, solid)
     canvas.region("Activ.drawing", ptap)
     canvas.region("Activ.drawing", ntap)
 
@@ -81,9 +86,10 @@ def draw_frame(canvas, width):
     psd_top = T.ptap_middle - tap_psd + T.psd_middle_width
     canvas.region("pSD.drawing", ring(
         (-half_bar - tap_psd, -half_bar - tap_psd, width + half_bar + tap_psd, psd_top),
-        (half_bar + tap_psd, half_bar + tap_psd, width - half_bar - tap_psd, T.ptap_middle - tap_psd)))
-    canvas.box("pSD.drawing", half_bar + tap_psd, T.ntap_middle + T.middle_bar + tap_psd,
-               width - half_bar - tap_psd, height - half_bar - tap_psd)
+        None if solid else (half_bar + tap_psd, half_bar + tap_psd, width - half_bar - tap_psd, T.ptap_middle - tap_psd)))
+    if not solid:
+        canvas.box("pSD.drawing", half_bar + tap_psd, T.ntap_middle + T.middle_bar + tap_psd,
+                   width - half_bar - tap_psd, height - half_bar - tap_psd)
 
     # WELL
     overhang = half_bar + T.nwell_overhang

@@ -4,6 +4,7 @@ def verilog(design):
     lines = ["`timescale 1ns/10ps", "`celldefine", f"module {design.name} ({', '.join(signals)});"]
     for name in signals:
         lines.append(f"  {pins[name].direction.lower()} {name};")
-    lines.append(f"  {design.verilog}")
+    if design.verilog:
+        lines.append(f"  {design.verilog}")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"

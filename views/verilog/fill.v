@@ -1,0 +1,5 @@
+`timescale 1ns/10ps
+`celldefine
+module fill ();
+endmodule
+`endcelldefine

@@ -1,0 +1,7 @@
+`timescale 1ns/10ps
+`celldefine
+module tiehi (L_HI);
+  output L_HI;
+  buf (L_HI, 1'b1);
+endmodule
+`endcelldefine

@@ -57,12 +57,11 @@ as `library:abutment:hybrid` in `signoff/pending` until the first MesoHybrid blo
 
 ## Cells
 
-| cell | size, um | area, um2 | kit twin | kit area, um2 | ratio |
-| --- | --- | --- | --- | --- | --- |
-| inv_x1 | 1.92 x 5.04 | 9.68 | sg13g2_inv_1 | 5.44 | 1.78 |
-| inv_x4 | 3.36 x 5.04 | 16.93 | sg13g2_inv_4 | 10.89 | 1.55 |
-
-Areas are from `signoff run signoff/mesoring.toml` (figures `inv_x1.area_um2` and `inv_x4.area_um2`).
+The seven central cells are built: inv_x1, inv_x4, buf_x8, clkbuf_x16, tiehi, tielo and fill. Their sizes,
+areas beside the kit twins, design choices, the clock buffer's edge balance and the fill's leakage are in
+`doc/cells.rst`. The fill cell carries a testbench of its own (`tb/fill_leakage.spice`, at most 1 nA from
+VDD to VSS at every corner), and `tb/clkbuf_x16_edges.spice` prints the clock buffer's rise and fall delay.
+The second drives (inv_x2, inv_x8, inv_x16, buf_x2, clkbuf_x4) are not built yet.
 
 ## Why klayout.db and not flexcell
 
