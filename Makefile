@@ -1,6 +1,6 @@
 # Mesoring: guard-ringed standard cells for IHP SG13G2
 #   make PDK=ihp-sg13g2         build the library into build/
-#   make PDK=ihp-sg13g2 test    tests, rebuild, ring check, hybrid-row DRC, signoff run, pending list
+#   make PDK=ihp-sg13g2 test    tests, rebuild, ring check, tap LVS, hybrid-row DRC, signoff run, pending list
 
 KIT := ihp-sg13g2
 BUILD := build
@@ -23,7 +23,7 @@ $(error the kit folder $(PDK_ROOT)/$(KIT) does not exist or has no libs.tech)
 endif
 export PDK PDK_ROOT
 
-.PHONY: all cells views ring-check hybrid-drc test pytest signoff flexcell-probe clean
+.PHONY: all cells views ring-check tap-lvs hybrid-drc test pytest signoff flexcell-probe clean
 
 all: cells
 
@@ -46,6 +46,9 @@ views: cells
 ring-check: cells
 	$(PYTHON) -m mesoring ring-check --work $(BUILD)/ring_check $(GDS)
 
+tap-lvs: cells
+	$(PYTHON) -m mesoring tap-lvs --work $(BUILD)/tap_lvs --cdl $(BUILD)/views/cdl $(GDS)
+
 hybrid-drc: cells
 	$(PYTHON) -m mesoring hybrid-drc --work $(BUILD)/hybrid_drc $(GDS)
 
@@ -60,6 +63,7 @@ signoff: cells
 
 test: pytest
 	$(MAKE) ring-check
+	$(MAKE) tap-lvs
 	$(MAKE) hybrid-drc
 	$(MAKE) signoff
 	@echo "== signoff/pending =="; cat signoff/pending

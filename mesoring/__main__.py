@@ -39,6 +39,10 @@ def main(argv=None):
     hybrid = commands.add_parser("hybrid-drc", help="the kit's DRC on MesoHybrid rows of each layout between kit rows")
     hybrid.add_argument("--work", type=Path, default=Path("build/hybrid_drc"))
     hybrid.add_argument("layouts", nargs="*")
+    taps = commands.add_parser("tap-lvs", help="the kit's LVS on each layout against its CDL, taps as devices")
+    taps.add_argument("--work", type=Path, default=Path("build/tap_lvs"))
+    taps.add_argument("--cdl", type=Path, default=Path("build/views/cdl"), help="folder of CELL.cdl")
+    taps.add_argument("layouts", nargs="*")
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
     args = parser.parse_args(argv)
 
@@ -51,6 +55,9 @@ def main(argv=None):
     elif args.command == "hybrid-drc":
         from . import hybrid
         return hybrid.main(args.layouts, args.work)
+    elif args.command == "tap-lvs":
+        from . import taplvs
+        return taplvs.main(args.layouts, args.cdl, args.work)
     return 0
 
 

@@ -192,6 +192,8 @@ def run_deck(gds, workdir):
 
 def check(layouts, workdir):
     """Markers by stack for every layout against the kit rows; raises HybridDrcError where it cannot run."""
+    if not os.environ.get("PDK_ROOT"):
+        raise HybridDrcError("PDK_ROOT is not set, so there are no kit rows to compose")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     gds = workdir / f"{TOP}.gds"

@@ -31,6 +31,8 @@ def check_environment(environ=os.environ):
 
 
 def kit_root():
+    if not os.environ.get("PDK_ROOT"):
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
     return Path(os.environ["PDK_ROOT"]) / KIT
 
 

@@ -7,6 +7,7 @@ from mesoring import kit
 from mesoring.cells import catalogue
 from mesoring.layout.frame import ntap_ring, ptap_ring
 from mesoring.template import T
+from mesoring.views import cdl
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -35,16 +36,30 @@ def um(value):
     return int(round(value * 1000))
 
 
-def draw_case(case, folder):
-    """Draw the case's cell with the real generator, apply its one change, and write the GDS."""
-    path = Path(folder) / f"{case['cell']}.gds"
+def garbage():
+    return bytes((index * 73 + 41) % 256 for index in range(4096))
+
+
+def draw_case(case, folder, netlist=False):
+    """Draw the case's cell with the real generator, apply its one change, and write the GDS and, if asked, the CDL."""
+    folder = Path(folder)
+    path = folder / f"{case['cell']}.gds"
+    design = catalogue()[case["cell"]]()
+
+    if netlist and case.get("netlist") != "missing":
+        folder.mkdir(parents=True, exist_ok=True)
+        schematic = folder / f"{case['cell']}.cdl"
+        if case.get("netlist") == "garbled":
+            schematic.write_bytes(garbage())
+        else:
+            schematic.write_text(cdl.cdl(design))
+
     if case.get("layout") == "missing":
         return path
     if case.get("layout") == "garbled":
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_bytes(bytes((index * 73 + 41) % 256 for index in range(4096)))
+        folder.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(garbage())
         return path
-    design = catalogue()[case["cell"]]()
     canvas = design.canvas
     width = design.width
 
@@ -61,6 +76,20 @@ def draw_case(case, folder):
     if "cut" in case:
         x0, y0, x1, y1 = (um(value) for value in case["cut"]["box_um"])
         cut(canvas, case["cut"]["layer"], db.Box(x0, y0, x1, y1))
+
+    if "cover" in case:
+        ring = ptap_ring(width) if case["cover"]["ring"] == "ptap" else ntap_ring(width)
+        canvas.region(case["cover"]["layer"], ring)
+
+    if "clear_layer" in case:
+        canvas.shapes(case["clear_layer"]).clear()
+
+    if "remove_label" in case:
+        for index in canvas.layout.layer_indexes():
+            shapes = canvas.cell.shapes(index)
+            for shape in [shape for shape in shapes.each() if shape.is_text()]:
+                if shape.text.string == case["remove_label"]:
+                    shapes.erase(shape)
 
     if case.get("swap_rail_labels"):
         shapes = canvas.shapes("Metal1.text")

@@ -117,3 +117,10 @@ def test_missing_runner_python_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_python"))
     with pytest.raises(hybrid.HybridDrcError, match="PYTHON_EXE"):
         hybrid.run_deck(tmp_path / "x.gds", tmp_path)
+
+
+def test_unset_kit_root_is_an_error(tmp_path, monkeypatch):
+    layout = draw_case({"cell": "inv_x1"}, tmp_path / "gds")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(hybrid.HybridDrcError, match="PDK_ROOT"):
+        hybrid.check([layout], tmp_path / "work")

@@ -25,10 +25,10 @@ written.
 | command | what it does |
 | --- | --- |
 | `make PDK=ihp-sg13g2` | builds the library into `build/`: layouts in `build/gds/`, CDL, LEF and Verilog in `build/views/` |
-| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, hybrid-row DRC, `signoff run` on every configuration, and the pending list |
+| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, tap LVS, hybrid-row DRC, `signoff run` on every configuration, and the pending list |
 
 Other targets: `make PDK=ihp-sg13g2 views` copies `build/views/` into the committed `views/`, which must be
-done before a commit that changes a cell; `ring-check` and `hybrid-drc` run those checks alone;
+done before a commit that changes a cell; `ring-check`, `tap-lvs` and `hybrid-drc` run those checks alone;
 `flexcell-probe` repeats the flexcell evaluation below.
 
 ## Sign-off
@@ -43,6 +43,15 @@ The ring check (`rules/ring_check.lydrc`, run by `make ring-check`) is the proje
 every NMOS gate lies in a hole of a closed ptap region, every PMOS gate in a hole of a closed ntap region
 inside NWell, and that each ring reaches the net labelled VSS or VDD through Cont and Metal1. A missing or
 unreadable layout or report is an error, never a pass.
+
+The tap LVS (`make tap-lvs`, mesoring/taplvs.py) stands in for a check that signoff cannot make.
+signoff's lvs reads the kit's `ptap1` and `ntap1` as wires, so it cannot judge the rings. `make tap-lvs`
+runs the kit's KLayout LVS deck from `$PDK_ROOT` (deep mode, through `$PYTHON_EXE`) on each cell against
+its CDL, whose tap devices take their area and perimeter from the template. The deck extracts a ptap1
+only under the Substrate marker with a `sub!` label and an ntap1 only on NWell with a `well` label, never
+under nSD, and it compares tap area exactly, so a gap in a ring is a mismatch. A cell fails when the
+netlists differ, when no ptap1 or no ntap1 is extracted, or when a tap is not matched exactly. Its row
+in `signoff/pending` is `library:lvs:tap_devices`.
 
 The hybrid-row check (`make hybrid-drc`, mesoring/hybrid.py) stands in for a check that signoff cannot
 make. signoff's abutment joins kit cells only of the cell's own height, so it never sees a `MesoHybrid`
