@@ -57,8 +57,10 @@ First review
      - With nSD drawn on the ntap ring the kit's LVS extracts no ntap1 and the NWell floats from VDD.
      - major
      - nSD is never drawn. n+ is Activ outside pSD.
-     - ``tests/test_views.py::test_no_nsd_is_drawn`` on every cell. The tap LVS stand-in and its nSD case
-       are not built yet (``library:lvs:tap_devices``).
+     - ``tests/test_views.py::test_no_nsd_is_drawn`` on every cell, ``make tap-lvs`` in ``make test``
+       (the kit's KLayout LVS must extract and match one ptap1 and one ntap1 in every cell), and
+       ``tests/test_tap_lvs.py::test_tap_lvs_case[ntap_under_nsd]``, in which nSD drawn over the ntap
+       ring of inv_x1 leaves no ntap1.
    * - R7
      - The kit's slew index leaves linear interpolation 7.4 to 7.8 % low between 18.6 ps and 96.6 ps.
      - major
@@ -80,6 +82,17 @@ First review
      - The twins include sg13g2_nand2_1, the dfrbp_1 CLK capacitance is measured at every corner, and the
        prediction fails at a corner without a table.
      - Not built (``testchip:ring:prediction``, ``mesoring_hot:*``).
+
+The first review also found it sound that the kit's LVS compares tap area exactly, so that a gap in a
+ring is a mismatch as long as the CDL takes its tap area from the template. That case is now planted.
+``tests/faults/ring_gap.patch`` cuts a 0.3 um gap, wider than Act.b, through the ptap middle bar of
+inv_x1. With it applied in a copy, ``signoff run signoff/mesoring.toml --only lvs,pex,drc`` passed all
+seven cells, because signoff's lvs reads ptap1 as a wire and the kit's DRC finds nothing to fault in a
+legal gap. The ring check reports ring.nmos and ``make tap-lvs`` reports ptap1 A=1.86p against the CDL's
+1.905p, unmatched. Both are ``[[fault]]`` entries of ``signoff/mesoring.toml`` (``ring_gap_ring_check``
+and ``ring_gap_tap_lvs``). The drawn gap cases fail as they must, in ``tests/test_ring_check.py`` a gap of
+0.2 um and one of a single 5 nm grid step in each ring, and in ``tests/test_tap_lvs.py`` a gap of 0.2 um in
+each ring and one grid step in the ptap ring.
 
 Second review
 -------------
