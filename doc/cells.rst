@@ -136,7 +136,9 @@ kit's PMOS finger of 1.12 um the second stage pulls up more weakly than it pulls
 of both stages is widened to 1.60 um, which is still short of the ntap ring by Gat.c and Gat.d. The first
 stage has 5 fingers, a stage ratio of 3.2. The figures are from ``tb/clkbuf_x16_edges.spice`` (40 ps input
 slew, 20 to 80 %, and the 72 fF that is the x16 fanout-of-one load), run by ``signoff sim
-signoff/mesoring.toml clkbuf_x16_edges`` on Magic's extraction of each variant at the typical corner.
+signoff/mesoring.toml clkbuf_x16_edges --corner typ_1p20V_27C`` on Magic's extraction of each variant. The
+other variants were built in a copy of the working tree with their values set in ``BUFFERS``
+(``mesoring/cells/buffer.py``).
 
 .. list-table::
    :header-rows: 1

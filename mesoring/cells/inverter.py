@@ -33,8 +33,27 @@ def centred(design, length):
     return (design.width - length) // 2 // rule("grid") * rule("grid")
 
 
-def draw_stage(design, x0, fingers, pmos_width=T.pmos_width):
-    """N fingers of the inv_1 pair from x0, gates joined in poly inside each ring and in Metal1 across them."""
+@dataclass
+class Pair:
+    """One NMOS and one PMOS finger row with gates drawn and joined; contact rows and Metal1 reach of columns."""
+
+    nmos: FingerRow
+    pmos: FingerRow
+    gate_x: int
+    nmos_gate_y: int
+    pmos_gate_y: int
+    gate_bottom: int
+    gate_top: int
+    n_contacts: list
+    p_contacts: list
+    n_low: int
+    n_high: int
+    p_low: int
+    p_high: int
+
+
+def draw_pair(design, x0, fingers, pmos_width=T.pmos_width):
+    """Diffusions and gates of N fingers from x0, joined by a poly strap inside each ring and in Metal1 across."""
     canvas = design.canvas
     nmos = FingerRow(x0, fingers, T.nmos_bottom, T.nmos_width)
     pmos = FingerRow(x0, fingers, T.pmos_bottom, pmos_width)
@@ -55,26 +74,35 @@ def draw_stage(design, x0, fingers, pmos_width=T.pmos_width):
     gate_top = pmos_gate_y + half + endcap
     canvas.box("Metal1.drawing", gate_x - half, gate_bottom, gate_x + half, gate_top)
 
-    # SOURCE AND DRAIN COLUMNS
+    # CONTACT ROWS OF THE COLUMNS
     enclosure = rule("Cnt.c")
     n_contacts = contact_centres(nmos.bottom + enclosure, nmos.top - enclosure)
     p_contacts = contact_centres(max(pmos.bottom + enclosure, gate_top + spacing + endcap), pmos.top - enclosure)
-    n_low = n_contacts[0] - half - endcap
     n_high = n_contacts[-1] + half + endcap
-    p_low = p_contacts[0] - half - endcap
-    p_high = p_contacts[-1] + half + endcap
     if n_high + spacing > gate_bottom:
         raise ValueError(f"{design.name}: NMOS source metal runs into the gate contact")
+    return Pair(nmos, pmos, gate_x, nmos_gate_y, pmos_gate_y, gate_bottom, gate_top, n_contacts, p_contacts,
+                n_contacts[0] - half - endcap, n_high, p_contacts[0] - half - endcap, p_contacts[-1] + half + endcap)
+
+
+def draw_sources(design, pair, x):
+    """A source column: contacts in both rows, Metal1 down to VSS and up to VDD."""
+    draw_column(design.canvas, x, pair.n_contacts, 0, pair.n_high)
+    draw_column(design.canvas, x, pair.p_contacts, pair.p_low, T.height)
+
+
+def draw_stage(design, x0, fingers, pmos_width=T.pmos_width):
+    """An inverting stage of N fingers of the inv_1 pair, each drain column running from NMOS to PMOS."""
+    pair = draw_pair(design, x0, fingers, pmos_width)
     drains = []
     for k in range(fingers + 1):
-        x = nmos.column(k)
+        x = pair.nmos.column(k)
         if k % 2 == 0:
-            draw_column(canvas, x, n_contacts, 0, n_high)
-            draw_column(canvas, x, p_contacts, p_low, T.height)
+            draw_sources(design, pair, x)
         else:
-            draw_column(canvas, x, n_contacts + p_contacts, n_low, p_high)
+            draw_column(design.canvas, x, pair.n_contacts + pair.p_contacts, pair.n_low, pair.p_high)
             drains.append(x)
-    return Stage(gate_x, drains, nmos.x1)
+    return Stage(pair.gate_x, drains, pair.nmos.x1)
 
 
 def output_pin(design, name, stage):

@@ -1,7 +1,7 @@
-from ..layout.mos import FingerRow, contact_centres, draw_column, draw_gate_strap, draw_row
+from ..layout.mos import draw_column
 from ..template import T, rule
 from .base import Mos, sites_for, start
-from .inverter import Stage, centred, output_pin, row_length
+from .inverter import Stage, centred, draw_pair, draw_sources, output_pin, row_length
 
 
 def tie(name):
@@ -14,51 +14,26 @@ def tie(name):
     length = row_length(1)
     design = start(name, sites_for(length))
     canvas = design.canvas
-    x0 = centred(design, length)
-    nmos = FingerRow(x0, 1, T.nmos_bottom, T.nmos_width)
-    pmos = FingerRow(x0, 1, T.pmos_bottom, T.pmos_width)
+    pair = draw_pair(design, centred(design, length), 1)
     half = rule("Cnt.a") // 2
     endcap = rule("M1.c1")
-    spacing = rule("M1.b")
     pad = rule("V1.a") // 2 + rule("V1.c1")
-
-    # GATES: BOTH ON THE HOLD NET
-    nmos_gate_y = T.nmos_gate_contact + half
-    pmos_gate_y = T.pmos_gate_contact + half
-    draw_row(canvas, nmos, nmos_gate_y)
-    draw_row(canvas, pmos, pmos_gate_y)
-    gate_x = draw_gate_strap(canvas, nmos, nmos_gate_y)
-    draw_gate_strap(canvas, pmos, pmos_gate_y)
-    gate_bottom = nmos_gate_y - half - endcap
-    gate_top = pmos_gate_y + half + endcap
-    canvas.box("Metal1.drawing", gate_x - half, gate_bottom, gate_x + half, gate_top)
-
-    # SOURCES TO THE RAILS
-    enclosure = rule("Cnt.c")
-    n_contacts = contact_centres(nmos.bottom + enclosure, nmos.top - enclosure)
-    p_contacts = contact_centres(max(pmos.bottom + enclosure, gate_top + spacing + endcap), pmos.top - enclosure)
-    n_low = n_contacts[0] - half - endcap
-    n_high = n_contacts[-1] + half + endcap
-    p_low = p_contacts[0] - half - endcap
-    p_high = p_contacts[-1] + half + endcap
-    source = nmos.column(0)
-    draw_column(canvas, source, n_contacts, 0, n_high)
-    draw_column(canvas, source, p_contacts, p_low, T.height)
+    draw_sources(design, pair, pair.nmos.column(0))
 
     # DRAINS: THE DIODE'S TO ITS OWN GATE CONTACT, THE OUTPUT'S DOWN OR UP TO THE VIA ROW
-    drain = nmos.column(1)
+    drain = pair.nmos.column(1)
     if high:
-        diode_top = nmos_gate_y + half + endcap
-        draw_column(canvas, drain, n_contacts, n_low, diode_top)
-        canvas.box("Metal1.drawing", gate_x - half, gate_bottom, drain + half, diode_top)
-        draw_column(canvas, drain, p_contacts, T.via_row - pad, p_high)
+        diode_top = pair.nmos_gate_y + half + endcap
+        draw_column(canvas, drain, pair.n_contacts, pair.n_low, diode_top)
+        canvas.box("Metal1.drawing", pair.gate_x - half, pair.gate_bottom, drain + half, diode_top)
+        draw_column(canvas, drain, pair.p_contacts, T.via_row - pad, pair.p_high)
     else:
-        diode_bottom = pmos_gate_y - half - endcap
-        draw_column(canvas, drain, p_contacts, diode_bottom, p_high)
-        canvas.box("Metal1.drawing", gate_x - half, diode_bottom, drain + half, gate_top)
-        draw_column(canvas, drain, n_contacts, n_low, T.via_row + pad)
+        diode_bottom = pair.pmos_gate_y - half - endcap
+        draw_column(canvas, drain, pair.p_contacts, diode_bottom, pair.p_high)
+        canvas.box("Metal1.drawing", pair.gate_x - half, diode_bottom, drain + half, pair.gate_top)
+        draw_column(canvas, drain, pair.n_contacts, pair.n_low, T.via_row + pad)
     output = "L_HI" if high else "L_LO"
-    output_pin(design, output, Stage(gate_x, [drain], nmos.x1))
+    output_pin(design, output, Stage(pair.gate_x, [drain], pair.nmos.x1))
 
     if high:
         design.devices = [
