@@ -12,7 +12,8 @@ Central cells
 -------------
 
 Sizes are the drawn ones, and areas are the ``CELL.area_um2`` figures of ``signoff run
-signoff/mesoring.toml`` on the working tree of this change. Kit areas are from the kit's LEF.
+signoff/mesoring.toml`` in ``.ci/run`` on a fresh clone of commit c36a76f. Kit areas are from the kit's
+LEF.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +176,8 @@ other variants were built in a copy of the working tree with their values set in
      - -1.0
 
 Five fingers are 9 % faster than four for one more site, and six gain another 7 % for one more site and
-20 % more input capacitance. At the slow and fast corners the chosen cell gives +0.5 ps and +0.8 ps. The
+20 % more input capacitance. At the slow and fast corners the chosen cell gives +0.5 ps and +0.8 ps
+(``signoff sim signoff/mesoring.toml clkbuf_x16_edges`` at commit c36a76f). The
 bench stays in ``signoff/mesoring.toml`` with a stretch row, ``clkbuf_x16_edge_difference``, so that
 every sign-off run prints the difference at each corner.
 
@@ -198,7 +200,8 @@ Its only VDD-to-VSS path is the junction between its NWell and the substrate, wh
 not carry. ``tb/fill_leakage.spice`` therefore adds the drawn NWell (1.26 um by 3.38 um) as the kit's
 ``ddnwpsub`` diode, the NWell-to-substrate junction of the kit's models, and lowers ngspice's gmin, which
 would otherwise put about 1.2 pA across each of the model's four junctions. The ``fill_leakage`` row of
-``signoff/mesoring.toml`` holds it to at most 1 nA at every corner.
+``signoff/mesoring.toml`` holds it to at most 1 nA at every corner. The figures below are from
+``signoff sim signoff/mesoring.toml fill_leakage`` at commit c36a76f.
 
 .. list-table::
    :header-rows: 1

@@ -84,9 +84,9 @@ def draw_frame(canvas, width, solid=False):
     # IMPLANTS: pSD AROUND THE PTAP RING AND OVER THE PMOS BAND, NEVER nSD
     tap_psd = T.tap_psd_enclosure
     psd_top = T.ptap_middle - tap_psd + T.psd_middle_width
+    psd_hole = (half_bar + tap_psd, half_bar + tap_psd, width - half_bar - tap_psd, T.ptap_middle - tap_psd)
     canvas.region("pSD.drawing", ring(
-        (-half_bar - tap_psd, -half_bar - tap_psd, width + half_bar + tap_psd, psd_top),
-        None if solid else (half_bar + tap_psd, half_bar + tap_psd, width - half_bar - tap_psd, T.ptap_middle - tap_psd)))
+        (-half_bar - tap_psd, -half_bar - tap_psd, width + half_bar + tap_psd, psd_top), None if solid else psd_hole))
     if not solid:
         canvas.box("pSD.drawing", half_bar + tap_psd, T.ntap_middle + T.middle_bar + tap_psd,
                    width - half_bar - tap_psd, height - half_bar - tap_psd)

@@ -24,7 +24,8 @@ def sites():
 
 def lef(design):
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {design.name}", f"  CLASS {design.lef_class} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {design.name} 0 0 ;",
+             f"MACRO {design.name}", f"  CLASS {design.lef_class} ;", "  ORIGIN 0 0 ;",
+             f"  FOREIGN {design.name} 0 0 ;",
              f"  SIZE {um(design.width)} BY {um(T.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for pin in sorted(design.pins, key=lambda pin: design.ports.index(pin.name)):
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]

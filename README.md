@@ -102,12 +102,11 @@ flexcell.
 
 `.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list.
 
-| step | cost in `.ci/run` on a fresh clone of commit 3a7132d, empty HOME, 8 cores |
+| step | cost in `.ci/run` on a fresh clone of commit c36a76f, empty HOME, 8 cores |
 | --- | --- |
-| whole `.ci/run`, including the virtual environment | 222 s wall, 271 s of CPU (user and system) |
-| Python tests (ring check and hybrid-row cases drawn with the generator) | 143 s |
-| `signoff run signoff/mesoring.toml` | about 20 s, most of it drc and abutment |
+| whole `.ci/run`, including the virtual environment | 560 s wall, 703 s of CPU (user and system) |
+| Python tests (ring check, tap LVS and hybrid-row cases drawn with the generator) | 254 s |
+| `signoff run signoff/mesoring.toml`, check times as signoff prints them | faults (the two ring-gap entries) 116 s, abutment 21 s, logic 17 s, drc 12 s, spec 11 s |
 
-Run alone in the working tree at 3a7132d, `tests/test_hybrid_drc.py` took 70 s (two runs of the kit's deck)
-and `make hybrid-drc` 38 s (one run on 5 stacks, one process). Nearly all of CI runs on one core, so a
+Nearly all of CI runs on one core at a time (the kit's LVS and DRC decks run one process each), so a
 2-core machine should take about as long. That estimate was not run.
