@@ -198,8 +198,10 @@ the two taps with the area and perimeter of those solid regions.
 
 Its only VDD-to-VSS path is the junction between its NWell and the substrate, which Magic's extraction does
 not carry. ``tb/fill_leakage.spice`` therefore adds the drawn NWell (1.26 um by 3.38 um) as the kit's
-``ddnwpsub`` diode, the NWell-to-substrate junction of the kit's models, and lowers ngspice's gmin, which
-would otherwise put about 1.2 pA across each of the model's four junctions. The ``fill_leakage`` row of
+``ddnwpsub`` diode, and lowers ngspice's gmin, which
+would otherwise put about 1.2 pA across each of the model's four junctions. ``ddnwpsub`` is the substrate
+junction of the kit's isolbox device. The kit models no plain NWell diode, so the figures below are an
+estimate by the nearest model. The ``fill_leakage`` row of
 ``signoff/mesoring.toml`` holds it to at most 1 nA at every corner. The figures below are from
 ``signoff sim signoff/mesoring.toml fill_leakage`` at commit c36a76f.
 
