@@ -1,6 +1,8 @@
 # Mesoring: guard-ringed standard cells for IHP SG13G2
 #   make PDK=ihp-sg13g2         build the library into build/
-#   make PDK=ihp-sg13g2 test    tests, rebuild, ring check, tap LVS, hybrid-row DRC, signoff run, pending list
+#   make PDK=ihp-sg13g2 test    tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation,
+#                               signoff run of the library and of the kit twins, pending list
+#   make PDK=ihp-sg13g2 hot     Liberty at slow_1p08V_150C, outside what CI compares
 
 KIT := ihp-sg13g2
 BUILD := build
@@ -9,7 +11,15 @@ PYTHON := $(VENV)/bin/python
 SETUP_PYTHON ?= python3
 CELLS := inv_x1 inv_x4 buf_x8 clkbuf_x16 tiehi tielo fill
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-CONFIGS := signoff/mesoring.toml
+CONFIGS := signoff/mesoring.toml signoff/kit_twins.toml
+CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
+HOT := slow_1p08V_150C
+TWINS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 \
+         sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16 sg13g2_tiehi sg13g2_tielo sg13g2_nand2_1
+FLOP := sg13g2_dfrbp_1
+JOBS ?= $(shell nproc)
+LIB := $(BUILD)/views/lib
+KIT_LEF = $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 # KIT GUARD: STOP BEFORE ANYTHING IS WRITTEN
 ifneq ($(PDK),$(KIT))
@@ -23,9 +33,10 @@ $(error the kit folder $(PDK_ROOT)/$(KIT) does not exist or has no libs.tech)
 endif
 export PDK PDK_ROOT
 
-.PHONY: all cells views ring-check tap-lvs hybrid-drc test pytest signoff flexcell-probe clean
+.PHONY: all cells extract characterise liberty verilog models hot views ring-check tap-lvs hybrid-drc test \
+        pytest signoff flexcell-probe clean
 
-all: cells
+all: models
 
 # PYTHON ENVIRONMENT
 $(VENV)/done: pyproject.toml
@@ -37,10 +48,43 @@ $(VENV)/done: pyproject.toml
 cells: $(VENV)/done
 	$(PYTHON) -m mesoring cells --build $(BUILD) $(CELLS)
 
-views: cells
+# CHARACTERISATION: SIGNOFF'S EXTRACTED NETLISTS, OUR NGSPICE RUNS, LIBERTY AND VERILOG
+extract: cells
+	signoff extract signoff/mesoring.toml -j $(JOBS)
+	signoff extract signoff/kit_twins.toml $(TWINS) $(FLOP) -j $(JOBS)
+
+characterise: extract
+	$(PYTHON) -m mesoring characterise --jobs $(JOBS) $(CORNERS:%=--corner %) $(CELLS) $(TWINS) $(FLOP)
+
+# from the cache alone, so that a changed writer needs no simulation
+liberty: $(VENV)/done
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m mesoring liberty --corner $$corner --library mesoring_$$corner --lef $(BUILD)/views/lef/*.lef \
+	    --out $(LIB)/mesoring_$$corner.lib $(CELLS) || exit 1; \
+	  $(PYTHON) -m mesoring liberty --corner $$corner --library kit_twins_$$corner --lef $(KIT_LEF) \
+	    --out $(LIB)/kit_twins_$$corner.lib $(TWINS) || exit 1; \
+	done
+
+verilog: $(VENV)/done
+	$(PYTHON) -m mesoring views --liberty $(LIB)/mesoring_typ_1p20V_27C.lib $(CELLS)
+
+models: characterise
+	$(MAKE) liberty
+	$(MAKE) verilog
+
+hot: extract
+	$(PYTHON) -m mesoring characterise --jobs $(JOBS) --corner $(HOT) $(CELLS) $(TWINS) $(FLOP)
+	$(PYTHON) -m mesoring liberty --corner $(HOT) --library mesoring_$(HOT) --lef $(BUILD)/views/lef/*.lef \
+	  --out $(LIB)/mesoring_$(HOT).lib $(CELLS)
+	$(PYTHON) -m mesoring liberty --corner $(HOT) --library kit_twins_$(HOT) --lef $(KIT_LEF) \
+	  --out $(LIB)/kit_twins_$(HOT).lib $(TWINS)
+
+# committed copies; the 150 C Liberty stays out, because CI does not build it
+views: models
 	for folder in cdl lef verilog; do \
 	  rm -rf views/$$folder && mkdir -p views/$$folder && cp $(BUILD)/views/$$folder/* views/$$folder/; \
 	done
+	rm -rf views/lib && mkdir -p views/lib && cp $(CORNERS:%=$(LIB)/mesoring_%.lib) views/lib/
 
 # OWN CHECKS
 ring-check: cells
@@ -56,7 +100,7 @@ pytest: $(VENV)/done
 	$(PYTHON) -m pytest -q
 
 # SIGN-OFF: ONLY A LAST LINE OF SIGNOFF PASS IS SIGNED OFF; OPEN MEANS EVERY MISS IS ON signoff/pending
-signoff: cells
+signoff: models
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -8,14 +9,14 @@ from . import kit
 def build_cells(build, names):
     from .cells import catalogue
     from .template import T
-    from .views import cdl, lef, verilog
+    from .views import cdl, lef
 
     cells = catalogue()
     unknown = [name for name in names if name not in cells]
     if unknown:
         raise SystemExit(f"mesoring: no such cell: {' '.join(unknown)}")
     views = build / "views"
-    for folder in ("cdl", "lef", "verilog"):
+    for folder in ("cdl", "lef"):
         (views / folder).mkdir(parents=True, exist_ok=True)
     (views / "lef" / "mesoring_sites.lef").write_text(lef.sites())
     for name in names or sorted(cells):
@@ -23,14 +24,31 @@ def build_cells(build, names):
         design.canvas.write(build / "gds" / f"{name}.gds")
         (views / "cdl" / f"{name}.cdl").write_text(cdl.cdl(design))
         (views / "lef" / f"{name}.lef").write_text(lef.lef(design))
-        (views / "verilog" / f"{name}.v").write_text(verilog.verilog(design))
         print(f"{name}: {design.width / 1000:.2f} x {T.height / 1000:.2f} um, {design.area_um2:.2f} um2")
+
+
+def write_verilog(build, liberty_path, names):
+    from .cells import catalogue
+    from .characterise.grid import STATED_LOAD, STATED_SLEW
+    from .liberty import read
+    from .views.verilog import specify_delays, verilog
+
+    library = read(liberty_path)
+    cells = catalogue()
+    folder = build / "views" / "verilog"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in names or sorted(cells):
+        if name not in library["cells"]:
+            raise SystemExit(f"mesoring: {liberty_path} has no cell {name}")
+        delays = specify_delays(library["cells"][name], STATED_SLEW, STATED_LOAD)
+        (folder / f"{name}.v").write_text(verilog(cells[name](), delays))
+    print(f"wrote the Verilog of {len(names or cells)} cells with delays from {liberty_path}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mesoring")
     commands = parser.add_subparsers(dest="command", required=True)
-    cells = commands.add_parser("cells", help="draw cells and write their views into the build folder")
+    cells = commands.add_parser("cells", help="draw cells and write their GDS, CDL and LEF into the build folder")
     cells.add_argument("--build", type=Path, default=Path("build"))
     cells.add_argument("names", nargs="*")
     ring = commands.add_parser("ring-check", help="run rules/ring_check.lydrc on each layout")
@@ -43,6 +61,25 @@ def main(argv=None):
     taps.add_argument("--work", type=Path, default=Path("build/tap_lvs"))
     taps.add_argument("--cdl", type=Path, default=Path("build/views/cdl"), help="folder of CELL.cdl")
     taps.add_argument("layouts", nargs="*")
+    views = commands.add_parser("views", help="write each cell's Verilog, with specify delays from a Liberty file")
+    views.add_argument("--build", type=Path, default=Path("build"))
+    views.add_argument("--liberty", type=Path, required=True, help="the typical corner's Liberty")
+    views.add_argument("names", nargs="*")
+    characterise = commands.add_parser("characterise", help="ngspice runs of each cell and corner into a cache")
+    characterise.add_argument("--corner", action="append", required=True, dest="corners")
+    characterise.add_argument("--netlists", type=Path, default=Path("build/extracted"), help="folder of CELL.spice")
+    characterise.add_argument("--cache", type=Path, default=Path("build/characterise/cache"))
+    characterise.add_argument("--work", type=Path, default=Path("build/characterise/work"))
+    characterise.add_argument("--jobs", type=int, default=os.cpu_count())
+    characterise.add_argument("names", nargs="+")
+    liberty = commands.add_parser("liberty", help="write one corner's Liberty from the cache")
+    liberty.add_argument("--corner", required=True)
+    liberty.add_argument("--library", required=True)
+    liberty.add_argument("--lef", type=Path, nargs="+", required=True, help="LEF files that give the areas")
+    liberty.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    liberty.add_argument("--cache", type=Path, default=Path("build/characterise/cache"))
+    liberty.add_argument("--out", type=Path, required=True)
+    liberty.add_argument("names", nargs="+")
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
     args = parser.parse_args(argv)
 
@@ -58,6 +95,15 @@ def main(argv=None):
     elif args.command == "tap-lvs":
         from . import taplvs
         return taplvs.main(args.layouts, args.cdl, args.work)
+    elif args.command == "views":
+        write_verilog(args.build, args.liberty, args.names)
+    elif args.command == "characterise":
+        from .characterise import run
+        run.characterise(args.names, args.corners, args.netlists, args.cache, args.work, args.jobs)
+    elif args.command == "liberty":
+        from .characterise import writer
+        path = writer.write(args.names, args.corner, args.cache, args.lef, args.library, args.out, args.netlists)
+        print(f"wrote {path}")
     return 0
 
 

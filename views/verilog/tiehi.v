@@ -1,4 +1,4 @@
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module tiehi (L_HI);
   output L_HI;
