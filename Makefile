@@ -64,6 +64,7 @@ liberty: $(VENV)/done
 	  $(PYTHON) -m mesoring liberty --corner $$corner --library kit_twins_$$corner --lef $(KIT_LEF) \
 	    --out $(LIB)/kit_twins_$$corner.lib $(TWINS) || exit 1; \
 	done
+	$(PYTHON) -m mesoring clock-pin $(CORNERS:%=--corner %) --out $(LIB)/$(FLOP)_clock.csv
 
 verilog: $(VENV)/done
 	$(PYTHON) -m mesoring views --liberty $(LIB)/mesoring_typ_1p20V_27C.lib $(CELLS)
@@ -78,6 +79,7 @@ hot: extract
 	  --out $(LIB)/mesoring_$(HOT).lib $(CELLS)
 	$(PYTHON) -m mesoring liberty --corner $(HOT) --library kit_twins_$(HOT) --lef $(KIT_LEF) \
 	  --out $(LIB)/kit_twins_$(HOT).lib $(TWINS)
+	$(PYTHON) -m mesoring clock-pin --corner $(HOT) --out $(LIB)/$(FLOP)_clock_$(HOT).csv
 
 # committed copies; the 150 C Liberty stays out, because CI does not build it
 views: models

@@ -65,12 +65,15 @@ First review
      - The kit's slew index leaves linear interpolation 7.4 to 7.8 % low between 18.6 ps and 96.6 ps.
      - major
      - Our slew index adds a point near 40 ps.
-     - Not built (``library:view:liberty``, ``kit_twins:*``).
+     - signoff's ``arcs`` on ``signoff/kit_twins.toml``, which simulates each twin's tables between
+       grid points too, and ``reference`` against the kit's Liberty (``doc/characterisation.rst``).
    * - R8
      - A kit-style load grid puts ring stages in its coarsest interval, 7 to 17 % low.
      - major
      - Each drive's load grid holds its fanout-of-one load, about N x 4.5 fF.
-     - Not built (``library:view:liberty``, ``testchip:ring:prediction``).
+     - The load index of ``mesoring/characterise/grid.py``, N x (1, 4.5, 9, 18, 36, 72, 144, 300) fF,
+       judged by ``arcs`` on the own cells and the twins. The prediction that uses it is not built
+       (``testchip:ring:prediction``).
    * - R9
      - 22 pads do not fit a 1 mm die, which holds 16 with the stock pad ring.
      - major
@@ -81,7 +84,10 @@ First review
      - minor
      - The twins include sg13g2_nand2_1, the dfrbp_1 CLK capacitance is measured at every corner, and the
        prediction fails at a corner without a table.
-     - Not built (``testchip:ring:prediction``, ``mesoring_hot:*``).
+     - The twins (``signoff/kit_twins.toml``) include sg13g2_nand2_1, and ``make models`` and ``make hot``
+       write the dfrbp_1 CLK capacitance at each corner. The prediction is not built
+       (``testchip:ring:prediction``), and no configuration judges the 150 C Liberty yet
+       (``mesoring_hot:*``).
 
 The first review also found it sound that the kit's LVS compares tap area exactly, so that a gap in a
 ring is a mismatch as long as the CDL takes its tap area from the template. That case is now planted.
@@ -142,8 +148,8 @@ shown by the shortest simulation when the part is built.
    * - S6
      - A stale fast_1p32V_m40C Liberty in ``views/lib`` passes CI, because only the built copy is read.
      - The fast Liberty is paired under ``[[rebuilt]]``. Only the 150 C file stays out, and ``make hot``
-       compares it.
-     - ``library:view:liberty``
+       writes it.
+     - The three ``[[rebuilt]]`` entries of the Liberty in ``signoff/mesoring.toml``.
 
 Found by probe after the first cells
 ------------------------------------

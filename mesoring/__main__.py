@@ -80,6 +80,10 @@ def main(argv=None):
     liberty.add_argument("--cache", type=Path, default=Path("build/characterise/cache"))
     liberty.add_argument("--out", type=Path, required=True)
     liberty.add_argument("names", nargs="+")
+    clock = commands.add_parser("clock-pin", help="write the flip-flop's CLK capacitance at each corner as CSV")
+    clock.add_argument("--cache", type=Path, default=Path("build/characterise/cache"))
+    clock.add_argument("--corner", action="append", required=True, dest="corners")
+    clock.add_argument("--out", type=Path, required=True)
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
     args = parser.parse_args(argv)
 
@@ -100,6 +104,9 @@ def main(argv=None):
     elif args.command == "characterise":
         from .characterise import run
         run.characterise(args.names, args.corners, args.netlists, args.cache, args.work, args.jobs)
+    elif args.command == "clock-pin":
+        from .characterise import writer
+        print(f"wrote {writer.clock_report(args.cache, args.corners, args.out)}")
     elif args.command == "liberty":
         from .characterise import writer
         path = writer.write(args.names, args.corner, args.cache, args.lef, args.library, args.out, args.netlists)

@@ -210,3 +210,15 @@ def write(names, corner_name, cache, lefs, library, out, netlists):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def clock_report(cache, corners, out):
+    """CLK pin capacitance of the divider flip-flop at each corner, in fF, as CSV."""
+    lines = ["cell,corner,rise_fF,fall_fF"]
+    for corner_name in corners:
+        capacitance = tables.build(load(cache, FLOP, corner_name))["clock_capacitance"]
+        lines.append(f"{FLOP},{corner_name},{capacitance['rise'] * 1000:.4f},{capacitance['fall'] * 1000:.4f}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out

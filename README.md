@@ -24,12 +24,14 @@ written.
 
 | command | what it does |
 | --- | --- |
-| `make PDK=ihp-sg13g2` | builds the library into `build/`: layouts in `build/gds/`, CDL, LEF and Verilog in `build/views/` |
-| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, tap LVS, hybrid-row DRC, `signoff run` on every configuration, and the pending list |
+| `make PDK=ihp-sg13g2` | builds the library into `build/`: layouts in `build/gds/`, CDL and LEF in `build/views/`, extracted netlists, Liberty at three corners in `build/views/lib/` and Verilog with specify delays |
+| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation, `signoff run` on every configuration, and the pending list |
 
 Other targets: `make PDK=ihp-sg13g2 views` copies `build/views/` into the committed `views/`, which must be
-done before a commit that changes a cell; `ring-check`, `tap-lvs` and `hybrid-drc` run those checks alone;
-`flexcell-probe` repeats the flexcell evaluation below.
+done before a commit that changes a cell or its Liberty; `ring-check`, `tap-lvs` and `hybrid-drc` run those
+checks alone; `models` extracts, characterises and writes Liberty and Verilog, `liberty` and `verilog`
+write them again from the cache without simulating; `hot` writes the 150 C Liberty, which CI neither
+builds nor compares; `flexcell-probe` repeats the flexcell evaluation below.
 
 ## Sign-off
 
@@ -63,6 +65,19 @@ VDD below and VSS above. It adds the same kit rows alone, then runs the kit's KL
 and counts markers by stack, rule and shared rail. Any marker fails, the kit rows alone included, and a
 missing layout, a failed run or a report without the Cnt.b and Cnt.b1 sections is an error. It is listed
 as `library:abutment:hybrid` in `signoff/pending` until the first MesoHybrid block is judged by signoff.
+
+## Characterisation
+
+`mesoring characterise` simulates the netlists of `signoff extract` with the kit's models, on 8 slews by 8
+loads with a 40 ps slew point and each drive's fanout-of-one load in the index, and `mesoring liberty`
+writes one file a corner (typ_1p20V_27C, slow_1p08V_125C, fast_1p32V_m40C) into `build/views/lib/`.
+signoff's `logic`, `liberty` and `arcs` judge them in `signoff/mesoring.toml`, and the committed copies in
+`views/lib/` are paired under `[[rebuilt]]`. Twelve kit cells, characterised by the same code from their
+extracted layouts, are held to the kit's own Liberty by `signoff/kit_twins.toml` (`reference`, median error
+at most 10 %). The method, the grid, the twins' errors and the delays beside the twins are in
+`doc/characterisation.rst`. On 8 cores `make PDK=ihp-sg13g2 models` takes 169 s of wall time from an empty
+cache for all cells, twins and corners (420 ngspice runs, about 22 minutes of CPU, in the working tree of
+commit 7ab4a93).
 
 ## Cells
 
