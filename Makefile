@@ -98,7 +98,7 @@ tap-lvs: cells
 hybrid-drc: cells
 	$(PYTHON) -m mesoring hybrid-drc --work $(BUILD)/hybrid_drc $(GDS)
 
-pytest: $(VENV)/done
+pytest: cells
 	$(PYTHON) -m pytest -q
 
 # SIGN-OFF: ONLY A LAST LINE OF SIGNOFF PASS IS SIGNED OFF; OPEN MEANS EVERY MISS IS ON signoff/pending

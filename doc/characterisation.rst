@@ -23,9 +23,10 @@ kit's Liberty.
   stops with an error.
 * Input capacitance is the charge delivered by the input source over the transient, divided by VDD, for
   the rising and the falling input separately.
-* Internal energy of an edge is the energy drawn from VDD over the transient, less the leakage (the mean
-  of the supply current before the edge and at the end, times the window) and less C VDD^2 when the output
-  rises. The energy that the input source pushes into VDD through the gate capacitance makes the falling
+* Internal energy of an edge is the energy drawn from VDD over the transient, less the leakage and less
+  C VDD^2 when the output rises. The leakage is the mean of the supply current averaged before the edge
+  and over the last tenth of the window, times the window. A single sample would not do, because the
+  supply current rings by some nA from step to step under trapezoidal integration. The energy that the input source pushes into VDD through the gate capacitance makes the falling
   output's figure of an inverter slightly negative. Their sum over a cycle is what signoff compares.
 * Leakage is the power drawn from every source, VDD and the inputs, at an operating point in each input
   state.

@@ -144,7 +144,11 @@ shown by the shortest simulation when the part is built.
        cells and twins would share.
      - For one cell, input capacitance, leakage and each edge's internal energy are held to an
        independent simulation, each under its own limit well inside a factor of 2.
-     - ``library:view:liberty``
+     - ``tests/test_characterise_sim.py`` on inv_x1 at typ_1p20V_27C, 40 ps and 4.5 fF: each edge's input
+       capacitance and internal energy against a deck of the test's own integrated in numpy, each input
+       state's leakage against a DC sweep, all within 5 % and with the two edges and the two states
+       more than 5 % apart, so a swap fails. The dfrbp_1 CLK capacitance is held to the kit's Liberty
+       within 25 %.
    * - S6
      - A stale fast_1p32V_m40C Liberty in ``views/lib`` passes CI, because only the built copy is read.
      - The fast Liberty is paired under ``[[rebuilt]]``. Only the 150 C file stays out, and ``make hot``

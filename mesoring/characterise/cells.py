@@ -2,6 +2,8 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
+from . import CharacteriseError
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -45,7 +47,7 @@ CELLS = {**OWN, **TWINS}
 
 def cell(name):
     if name not in CELLS:
-        raise SystemExit(f"characterise: no cell {name}; known cells are {', '.join(CELLS)}")
+        raise CharacteriseError(f"no cell {name}; known cells are {', '.join(CELLS)}")
     return CELLS[name]
 
 
@@ -97,5 +99,5 @@ def subckt_ports(text, name):
     """Port order of a subcircuit in a SPICE netlist."""
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
     if not match:
-        raise SystemExit(f"characterise: the netlist has no subcircuit {name}")
+        raise CharacteriseError(f"the netlist has no subcircuit {name}")
     return match.group(1).split()

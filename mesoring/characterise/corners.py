@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from . import CharacteriseError
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -31,5 +33,5 @@ KIT_LIBERTY = {
 
 def corner(name):
     if name not in CORNERS:
-        raise SystemExit(f"characterise: no corner {name}; the corners are {', '.join(CORNERS)}")
+        raise CharacteriseError(f"no corner {name}; the corners are {', '.join(CORNERS)}")
     return CORNERS[name]

@@ -67,6 +67,9 @@ def arc_deck(cell, arc, corner, netlist, ports, slew_ns, loads_pf):
         stop = window(slew, load, cell.drive)
         start, end = LEAD_IN, LEAD_IN + ramp(slew)
         last = stop * (1 - 1 / POINTS)  # find at the stop time itself fails by rounding
+        # The supply current rings by some nA from step to step under trapezoidal integration, so the
+        # leakage on either side of the edge is an average, the later one over the last tenth.
+        settled = stop * 0.9
         lines.append(f"alter cload = {load:.6e}")
         for edge in ("rise", "fall"):
             output_edge = edge if arc.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
@@ -87,8 +90,8 @@ def arc_deck(cell, arc, corner, netlist, ports, slew_ns, loads_pf):
             lines += [
                 f"meas tran supply_{tag} integ i(vvdd) from=0 to={stop:.6e}",
                 f"meas tran input_{tag} integ i(vin) from=0 to={stop:.6e}",
-                f"meas tran before_{tag} find i(vvdd) at={start / 2:.6e}",
-                f"meas tran after_{tag} find i(vvdd) at={last:.6e}",
+                f"meas tran before_{tag} avg i(vvdd) from=0 to={start:.6e}",
+                f"meas tran after_{tag} avg i(vvdd) from={settled:.6e} to={stop:.6e}",
                 f"meas tran final_{tag} find v({arc.output}) at={last:.6e}",
             ]
             for name in ("delay", "slew", "supply", "input", "before", "after", "final"):

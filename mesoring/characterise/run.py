@@ -10,7 +10,7 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import deck, grid
+from . import CharacteriseError, deck, grid
 from .cells import FLOP, arcs, cell as find_cell, states, subckt_ports
 from .corners import corner as find_corner
 
@@ -18,11 +18,6 @@ EDGES = ("rise", "fall")
 ARC_FIGURES = ("delay", "slew", "supply", "input", "before", "after", "final")
 RESULT = re.compile(r"RESULT (\d+) (rise|fall|state) (\w+) (\S+)$")
 FAILURE = re.compile(r"error|failed|too small|aborted|singular|no convergence|not found", re.I)
-
-
-class CharacteriseError(SystemExit):
-    def __init__(self, message):
-        super().__init__(f"characterise: {message}")
 
 
 def version():
@@ -54,7 +49,10 @@ def plan(name, corner_name, netlists):
     """Every ngspice run that one cell needs at one corner."""
     corner = find_corner(corner_name)
     path = netlist_path(netlists, name)
-    ports = subckt_ports(path.read_text(), name)
+    try:
+        ports = subckt_ports(path.read_text(), name)
+    except UnicodeDecodeError:
+        raise CharacteriseError(f"{path} is not a SPICE netlist") from None
     jobs = []
     if name == FLOP:
         text = deck.clock_deck(name, corner, path, ports, grid.SLEWS[grid.STATED_SLEW])
@@ -177,7 +175,9 @@ def fresh(cache, name, corner_name, netlists):
         return False
     try:
         entry = json.loads(path.read_text())
-    except json.JSONDecodeError:
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        return False
+    if not isinstance(entry, dict):
         return False
     return (entry.get("version") == version()
             and entry.get("netlist_sha256") == digest(netlist_path(netlists, name)))
@@ -189,8 +189,10 @@ def load(cache, name, corner_name):
         raise CharacteriseError(f"no characterisation of {name} at {corner_name} in {path}")
     try:
         entry = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise CharacteriseError(f"{path} is not readable JSON: {error}") from None
+    if not isinstance(entry, dict):
+        raise CharacteriseError(f"{path} holds no cache entry")
     if entry.get("cell") != name or entry.get("corner") != corner_name:
         raise CharacteriseError(f"{path} holds {entry.get('cell')} at {entry.get('corner')}")
     return entry

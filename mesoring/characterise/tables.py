@@ -1,7 +1,7 @@
-from . import deck, grid
+from . import CharacteriseError, deck, grid
 from .cells import FLOP, arcs, cell as find_cell, states
 from .corners import corner as find_corner
-from .run import ARC_FIGURES, EDGES, CharacteriseError
+from .run import ARC_FIGURES, EDGES
 
 SETTLED = 0.02  # share of the swing left at the end of a transient
 
@@ -76,6 +76,6 @@ def build(entry):
             if power < -1e-15:
                 raise CharacteriseError(f"{name} {corner.name}: the sources take up {-power:g} W in state {state}")
             built["leakage"].append({"state": state, "power_pw": max(power, 0.0) * 1e12})
-    except (KeyError, ValueError, TypeError) as error:
+    except (KeyError, ValueError, TypeError, AttributeError) as error:
         raise CharacteriseError(f"the cache of {name} at {corner.name} is garbled: {error!r}") from None
     return built

@@ -4,7 +4,8 @@ from pathlib import Path
 from . import grid, tables
 from .cells import FLOP, cell as find_cell
 from .corners import corner as find_corner
-from .run import CharacteriseError, fresh, load
+from . import CharacteriseError
+from .run import fresh, load
 
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER = ("rise_power", "fall_power")

@@ -164,28 +164,28 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00528086, 0.00544978, 0.00561037, 0.00569223, 0.00595705, 0.00580371, 0.00611866, 0.00560597", \
-            "0.005355, 0.00540486, 0.005503, 0.00557738, 0.00576322, 0.00571631, 0.00595818, 0.00588884", \
-            "0.00578254, 0.0056672, 0.00561326, 0.00562251, 0.00562863, 0.00566819, 0.00554492, 0.00463741", \
-            "0.00655105, 0.00627958, 0.00609835, 0.0059384, 0.00582066, 0.0057744, 0.0056577, 0.00517467", \
-            "0.00830598, 0.0078061, 0.00741755, 0.00698175, 0.00656642, 0.0062029, 0.00595983, 0.00562849", \
-            "0.0120629, 0.0112683, 0.0105905, 0.0097237, 0.00876548, 0.00782449, 0.00701196, 0.00633351", \
-            "0.0198871, 0.0187435, 0.0176835, 0.0161938, 0.0143404, 0.0123082, 0.0103327, 0.00847146", \
-            "0.035893, 0.0343524, 0.0328281, 0.0305381, 0.0274004, 0.0235751, 0.0193997, 0.0151292" \
+            "0.00530525, 0.00547438, 0.00559858, 0.00570137, 0.0056955, 0.00591463, 0.00592627, 0.00592706", \
+            "0.00535366, 0.00540059, 0.00548571, 0.00560369, 0.00567636, 0.00564482, 0.00591175, 0.00593101", \
+            "0.00578082, 0.00566616, 0.00561889, 0.00560975, 0.0056551, 0.00568626, 0.00552366, 0.00468625", \
+            "0.00655439, 0.00628101, 0.00610306, 0.00593737, 0.00582088, 0.00577284, 0.00568997, 0.00514295", \
+            "0.008302, 0.00780387, 0.0074225, 0.00698569, 0.00656705, 0.00621687, 0.0059777, 0.00563925", \
+            "0.0120633, 0.0112723, 0.0105928, 0.00972728, 0.00876005, 0.00782458, 0.00701385, 0.0063388", \
+            "0.0198889, 0.0187459, 0.0176831, 0.0161911, 0.014341, 0.0123072, 0.0103322, 0.00847974", \
+            "0.0358906, 0.0343503, 0.0328282, 0.03054, 0.0274016, 0.0235732, 0.0194018, 0.015131" \
           );
         }
         fall_power (energy_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "-0.00102263, -0.000810303, -0.000633346, -0.000518889, -0.000637009, -0.000304482, -0.000472333, -0.000247417", \
-            "-0.00100109, -0.000896107, -0.000774561, -0.00064659, -0.000592752, -0.00048434, -0.000407984, -0.000304703", \
-            "-0.000646852, -0.000732392, -0.000741296, -0.000701568, -0.000600282, -0.000497393, -0.000430321, -0.000344754", \
-            "7.61679e-05, -0.000193831, -0.00034573, -0.000470052, -0.000510157, -0.000479532, -0.000416836, -0.00038706", \
-            "0.00175711, 0.00121929, 0.00083712, 0.000426651, 7.29608e-05, -0.000153329, -0.000258952, -0.000299638", \
-            "0.00546532, 0.00457499, 0.0038275, 0.00292032, 0.00197857, 0.00115494, 0.000543621, 0.000144342", \
-            "0.0132436, 0.0119348, 0.0107247, 0.00906462, 0.0070976, 0.00509858, 0.00331368, 0.00186028", \
-            "0.0292069, 0.0274388, 0.0256899, 0.0230787, 0.0195667, 0.0154638, 0.0113354, 0.0074327" \
+            "-0.000992569, -0.000783372, -0.000638654, -0.000521715, -0.000423958, -0.000383579, -0.000346478, -0.000320683", \
+            "-0.00100035, -0.000898822, -0.00078357, -0.00064624, -0.0005181, -0.00043694, -0.000382028, -0.000361685", \
+            "-0.000644429, -0.000731075, -0.000743281, -0.000698825, -0.000604457, -0.000503399, -0.000422013, -0.000366887", \
+            "7.23733e-05, -0.000195422, -0.000350564, -0.000469526, -0.000510165, -0.000479264, -0.000425751, -0.000378516", \
+            "0.00176061, 0.0012213, 0.000832808, 0.000423511, 7.26601e-05, -0.000154457, -0.00025994, -0.000300682", \
+            "0.00546503, 0.00457215, 0.00382589, 0.00291782, 0.00198221, 0.00115492, 0.000543728, 0.00014532", \
+            "0.0132425, 0.0119334, 0.0107249, 0.00906633, 0.00709725, 0.00509918, 0.00331397, 0.00186272", \
+            "0.0292083, 0.02744, 0.0256899, 0.0230776, 0.0195661, 0.0154649, 0.0113343, 0.00743236" \
           );
         }
       }
@@ -282,28 +282,28 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0170754, 0.0177187, 0.0183214, 0.0186099, 0.0196361, 0.0187654, 0.0171525, 0.0236455", \
-            "0.0175586, 0.0176641, 0.0179888, 0.018235, 0.018915, 0.0186712, 0.0194516, 0.0206142", \
-            "0.0194794, 0.0188692, 0.0185901, 0.0185326, 0.0184845, 0.0185609, 0.0180025, 0.0192284", \
-            "0.0227175, 0.0214367, 0.0206165, 0.0198915, 0.0193299, 0.0190548, 0.0185138, 0.016513", \
-            "0.0299541, 0.0276985, 0.0260181, 0.0241649, 0.0224105, 0.0208656, 0.0198005, 0.0183823", \
-            "0.0452393, 0.0417571, 0.0388773, 0.0352607, 0.0313072, 0.0274476, 0.0240955, 0.0212814", \
-            "0.0768306, 0.0719103, 0.0674667, 0.061313, 0.0537373, 0.0454813, 0.0374805, 0.0299324", \
-            "0.141157, 0.134636, 0.128307, 0.118915, 0.106158, 0.0906824, 0.0738487, 0.0566693" \
+            "0.0172014, 0.0178116, 0.018276, 0.0186459, 0.0185902, 0.0194332, 0.0194454, 0.019413", \
+            "0.0175558, 0.0176491, 0.0179265, 0.0183344, 0.0185678, 0.0183891, 0.019423, 0.0194525", \
+            "0.0194723, 0.0188653, 0.0186076, 0.0184861, 0.0185836, 0.0186306, 0.0179195, 0.0193997", \
+            "0.0227309, 0.0214423, 0.0206349, 0.0198879, 0.0193307, 0.019049, 0.0186375, 0.0163901", \
+            "0.0299384, 0.0276898, 0.0260376, 0.0241805, 0.0224128, 0.0209154, 0.0198663, 0.0184228", \
+            "0.0452409, 0.0417725, 0.0388863, 0.0352749, 0.0312856, 0.0274479, 0.024102, 0.0213002", \
+            "0.0768372, 0.0719193, 0.0674653, 0.0613023, 0.0537397, 0.0454774, 0.0374785, 0.029959", \
+            "0.141148, 0.134628, 0.128307, 0.118922, 0.106163, 0.0906747, 0.0738569, 0.056675" \
           );
         }
         fall_power (energy_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "-0.005175, -0.00432151, -0.00366833, -0.00323022, -0.00373592, -0.00242314, -0.00312354, -0.00222908", \
-            "-0.00489223, -0.00456677, -0.00414649, -0.00365978, -0.00351711, -0.00313541, -0.00284926, -0.00242128", \
-            "-0.00323158, -0.00373547, -0.00385006, -0.00378163, -0.00343835, -0.00310355, -0.00289946, -0.00256068", \
-            "-0.000134579, -0.00144607, -0.00215918, -0.00275329, -0.00300702, -0.0029755, -0.00277894, -0.0027395", \
-            "0.00685482, 0.00439965, 0.00271672, 0.000948889, -0.000572353, -0.0015707, -0.00208234, -0.00232467", \
-            "0.0219993, 0.0180776, 0.0148869, 0.0110746, 0.0071671, 0.0037603, 0.00121159, -0.000482253", \
-            "0.0534569, 0.0478195, 0.042742, 0.0358623, 0.0277959, 0.0196526, 0.0123977, 0.00648007", \
-            "0.117662, 0.110175, 0.102912, 0.0921908, 0.0778884, 0.0612675, 0.0446031, 0.0288693" \
+            "-0.00503263, -0.00423387, -0.00368167, -0.00324434, -0.00288989, -0.0027478, -0.00261513, -0.00252288", \
+            "-0.00488848, -0.00457339, -0.00416797, -0.00367439, -0.00321964, -0.00292977, -0.00273853, -0.00266594", \
+            "-0.00322187, -0.00373023, -0.00386055, -0.00376506, -0.00346946, -0.00313581, -0.00285874, -0.00266365", \
+            "-0.000149644, -0.00145235, -0.00217835, -0.00275096, -0.00300717, -0.00297355, -0.00283166, -0.00268973", \
+            "0.0068686, 0.00440759, 0.00269963, 0.000936397, -0.000573636, -0.00158286, -0.00209897, -0.00233726", \
+            "0.0219982, 0.0180664, 0.0148805, 0.0110646, 0.00718163, 0.00376023, 0.00121069, -0.000483873", \
+            "0.0534529, 0.047814, 0.042743, 0.0358692, 0.0277945, 0.0196549, 0.0123988, 0.00648119", \
+            "0.117667, 0.110179, 0.102912, 0.0921867, 0.077886, 0.0612719, 0.0445987, 0.0288674" \
           );
         }
       }
@@ -400,28 +400,28 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.008, 0.036, 0.072, 0.144, 0.288, 0.576, 1.152, 2.4");
           values ( \
-            "0.0311692, 0.0323845, 0.033589, 0.034662, 0.0356687, 0.036581, 0.0343384, 0.0367977", \
-            "0.0306175, 0.0316585, 0.0325966, 0.0335857, 0.0336316, 0.0359117, 0.0379132, 0.035798", \
-            "0.031493, 0.0318054, 0.0323132, 0.0332172, 0.033956, 0.0352403, 0.0269687, 0.0360459", \
-            "0.0340542, 0.0336284, 0.0339016, 0.0344679, 0.0352175, 0.0365314, 0.0320637, 0.0363864", \
-            "0.0404445, 0.0387519, 0.0384536, 0.0385792, 0.0391265, 0.0396119, 0.0381258, 0.0423213", \
-            "0.054976, 0.0510375, 0.0497759, 0.0491174, 0.0490209, 0.0494339, 0.0509505, 0.060141", \
-            "0.0855604, 0.0783279, 0.0751424, 0.0731283, 0.0719483, 0.0715882, 0.0725176, 0.0779827", \
-            "0.147534, 0.136283, 0.129799, 0.124893, 0.121507, 0.119525, 0.118799, 0.119587" \
+            "0.0309603, 0.0324238, 0.0334882, 0.0345502, 0.0359071, 0.0358174, 0.0352459, 0.0355117", \
+            "0.0305404, 0.0316386, 0.0326064, 0.0336789, 0.0336881, 0.0349567, 0.0350742, 0.0352081", \
+            "0.031496, 0.0317727, 0.0323488, 0.0332154, 0.0339269, 0.0352324, 0.027022, 0.0364883", \
+            "0.0340407, 0.0336225, 0.033885, 0.0344665, 0.0352176, 0.036535, 0.032051, 0.0364616", \
+            "0.0404573, 0.0387594, 0.0384372, 0.0385672, 0.0391256, 0.0396193, 0.0381356, 0.0422559", \
+            "0.0549748, 0.0510266, 0.0497696, 0.0491077, 0.0490351, 0.0494337, 0.0509518, 0.0601276", \
+            "0.0855562, 0.0783221, 0.0751432, 0.0731349, 0.0719469, 0.0715905, 0.0725185, 0.0780116", \
+            "0.14754, 0.136287, 0.129799, 0.124889, 0.121505, 0.119529, 0.118794, 0.119587" \
           );
         }
         fall_power (energy_8x8_2400ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.008, 0.036, 0.072, 0.144, 0.288, 0.576, 1.152, 2.4");
           values ( \
-            "0.0482369, 0.048719, 0.0505843, 0.0516922, 0.0548834, 0.0509191, 0.0651081, 0.0488192", \
-            "0.0474655, 0.0487032, 0.0484943, 0.0518718, 0.0519283, 0.0508055, 0.0528452, 0.0409543", \
-            "0.0487161, 0.0490708, 0.0496493, 0.0507464, 0.0513609, 0.0523104, 0.0537537, 0.0522732", \
-            "0.0516049, 0.0510533, 0.0513681, 0.0520929, 0.0529607, 0.0537037, 0.0549281, 0.0583914", \
-            "0.0586629, 0.0564927, 0.0561793, 0.0564512, 0.0570998, 0.0578011, 0.0586107, 0.0596967", \
-            "0.0738796, 0.0691732, 0.0677486, 0.0671943, 0.0673558, 0.0678845, 0.0683873, 0.0689402", \
-            "0.105068, 0.0970661, 0.0934179, 0.0912768, 0.0903208, 0.0902073, 0.0905802, 0.0908251", \
-            "0.166874, 0.155609, 0.148335, 0.142848, 0.139707, 0.138092, 0.137602, 0.137766" \
+            "0.0478792, 0.049379, 0.0503781, 0.0512004, 0.0515008, 0.0516631, 0.0514909, 0.0526084", \
+            "0.0474909, 0.0486674, 0.0496183, 0.0505427, 0.051145, 0.0513125, 0.0523742, 0.0525809", \
+            "0.0486978, 0.0490318, 0.0497251, 0.0506526, 0.0515764, 0.0524605, 0.0535624, 0.0526934", \
+            "0.0516166, 0.0510591, 0.0513889, 0.052087, 0.0529621, 0.0536922, 0.0551677, 0.0582317", \
+            "0.058648, 0.0564836, 0.0562002, 0.0564679, 0.0571018, 0.0578785, 0.058736, 0.0597535", \
+            "0.0738812, 0.0691892, 0.0677582, 0.0672091, 0.0673335, 0.0678848, 0.0683956, 0.0689724", \
+            "0.105075, 0.0970753, 0.0934166, 0.0912658, 0.0903233, 0.0902035, 0.0905787, 0.09088", \
+            "0.166864, 0.155599, 0.148336, 0.142856, 0.139713, 0.138084, 0.137612, 0.137776" \
           );
         }
       }
@@ -518,28 +518,28 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.016, 0.072, 0.144, 0.288, 0.576, 1.152, 2.304, 4.8");
           values ( \
-            "0.0775906, 0.0799658, 0.0818663, 0.0841264, 0.0819047, 0.0913381, 0.0871449, 0.0893983", \
-            "0.076878, 0.0785949, 0.0805746, 0.082137, 0.0834579, 0.0861376, 0.0801693, 0.0869124", \
-            "0.079823, 0.0792822, 0.0798965, 0.0817617, 0.0826303, 0.0814188, 0.0665491, 0.0773386", \
-            "0.0864293, 0.0837497, 0.0837699, 0.0845369, 0.085872, 0.0901222, 0.0796647, 0.0882569", \
-            "0.102106, 0.0954983, 0.0936521, 0.0931146, 0.0938984, 0.0949954, 0.0954472, 0.127536", \
-            "0.135441, 0.123183, 0.118035, 0.115042, 0.11384, 0.114346, 0.114803, 0.133399", \
-            "0.202794, 0.183922, 0.172971, 0.165186, 0.160738, 0.158701, 0.158018, 0.180516", \
-            "0.335683, 0.310779, 0.29118, 0.273732, 0.262702, 0.256326, 0.252911, 0.252773" \
+            "0.0775819, 0.0798269, 0.0820398, 0.084207, 0.0870354, 0.0886107, 0.0867637, 0.0871861", \
+            "0.0768189, 0.0785543, 0.080519, 0.0830387, 0.0848229, 0.0865249, 0.0858791, 0.0861432", \
+            "0.0796484, 0.0791584, 0.080071, 0.0816416, 0.0830391, 0.0816272, 0.0659731, 0.0867895", \
+            "0.0863963, 0.0837355, 0.0837334, 0.0845252, 0.0858739, 0.0901142, 0.0797137, 0.0886369", \
+            "0.102138, 0.0955166, 0.0936124, 0.0930855, 0.0938956, 0.0950762, 0.0955393, 0.12751", \
+            "0.135438, 0.123156, 0.118019, 0.115019, 0.113874, 0.114346, 0.114809, 0.133421", \
+            "0.202784, 0.183908, 0.172973, 0.165202, 0.160734, 0.158706, 0.158021, 0.180514", \
+            "0.335694, 0.310793, 0.29118, 0.273722, 0.262696, 0.256337, 0.252906, 0.252787" \
           );
         }
         fall_power (energy_8x8_4800ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.016, 0.072, 0.144, 0.288, 0.576, 1.152, 2.304, 4.8");
           values ( \
-            "0.106684, 0.108575, 0.113032, 0.115826, 0.122926, 0.111482, 0.163835, 0.0834146", \
-            "0.105018, 0.107496, 0.105989, 0.114257, 0.115841, 0.108146, 0.122349, 0.0641217", \
-            "0.107728, 0.108367, 0.109568, 0.112301, 0.114086, 0.116748, 0.120924, 0.117136", \
-            "0.113785, 0.11241, 0.11292, 0.114545, 0.116791, 0.11893, 0.12235, 0.130287", \
-            "0.129019, 0.123859, 0.122806, 0.12313, 0.124616, 0.126568, 0.129135, 0.130867", \
-            "0.162197, 0.150803, 0.147014, 0.145158, 0.145124, 0.146364, 0.147707, 0.148667", \
-            "0.229551, 0.210667, 0.201065, 0.195129, 0.192003, 0.19123, 0.191687, 0.192622", \
-            "0.362186, 0.33588, 0.317278, 0.302649, 0.293495, 0.288421, 0.286492, 0.286179" \
+            "0.105966, 0.109261, 0.111882, 0.114392, 0.115616, 0.116328, 0.116416, 0.118504", \
+            "0.105227, 0.107737, 0.110037, 0.112613, 0.114608, 0.115586, 0.118149, 0.118486", \
+            "0.107684, 0.108268, 0.109768, 0.112057, 0.114643, 0.117113, 0.120451, 0.118028", \
+            "0.113814, 0.112424, 0.11297, 0.11453, 0.116795, 0.1189, 0.12294, 0.129843", \
+            "0.128983, 0.123837, 0.122856, 0.123171, 0.124621, 0.126755, 0.129465, 0.131027", \
+            "0.162201, 0.150842, 0.147037, 0.145195, 0.145067, 0.146365, 0.147726, 0.14877", \
+            "0.229568, 0.21069, 0.201061, 0.195102, 0.192009, 0.191219, 0.191681, 0.192728", \
+            "0.362161, 0.335862, 0.317327, 0.302638, 0.293506, 0.288401, 0.286505, 0.28618" \
           );
         }
       }

@@ -164,28 +164,28 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00356133, 0.00368053, 0.00375186, 0.00377872, 0.00393339, 0.00378186, 0.00396519, 0.0037694", \
-            "0.00346686, 0.00358847, 0.003674, 0.00372261, 0.003823, 0.00380336, 0.00386518, 0.00378943", \
-            "0.00341442, 0.00348391, 0.00354927, 0.00364455, 0.00370002, 0.00374087, 0.00372478, 0.00342014", \
-            "0.0034376, 0.00346269, 0.00349749, 0.00357276, 0.00365473, 0.00371973, 0.00371972, 0.00360284", \
-            "0.00358221, 0.00354248, 0.00352997, 0.00354689, 0.00360258, 0.00366509, 0.00370719, 0.00367791", \
-            "0.00396486, 0.00383056, 0.00375125, 0.00368197, 0.00365326, 0.00366022, 0.00369634, 0.00369676", \
-            "0.00488976, 0.00460495, 0.00440642, 0.00419132, 0.00399204, 0.00384614, 0.00377241, 0.0037384", \
-            "0.00696918, 0.00645088, 0.00604658, 0.00556941, 0.00507125, 0.00461161, 0.00423979, 0.00398574" \
+            "0.00356523, 0.00368884, 0.00374618, 0.003784, 0.00376698, 0.00384396, 0.00384466, 0.00384452", \
+            "0.00346517, 0.00358724, 0.00366699, 0.00373624, 0.00376566, 0.00375991, 0.00384032, 0.00385638", \
+            "0.0034118, 0.0034822, 0.00355235, 0.00363823, 0.00371344, 0.00375078, 0.00371282, 0.00344592", \
+            "0.00343994, 0.00346434, 0.00350313, 0.00357216, 0.00365482, 0.00371895, 0.00373651, 0.00358624", \
+            "0.00357956, 0.00354101, 0.00353375, 0.00355062, 0.00360294, 0.00367138, 0.00371583, 0.00368329", \
+            "0.00396512, 0.00383304, 0.00375268, 0.00368434, 0.00364863, 0.00366027, 0.00369716, 0.00369917", \
+            "0.00489083, 0.00460636, 0.00440621, 0.00418969, 0.00399242, 0.0038453, 0.00377213, 0.00374175", \
+            "0.00696773, 0.00644961, 0.00604667, 0.00557052, 0.00507193, 0.00461042, 0.00424176, 0.00398674" \
           );
         }
         fall_power (energy_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "-0.000323916, -0.000193748, -0.000141643, -9.63915e-05, -0.000198739, -1.0704e-05, -0.000120461, 9.28249e-06", \
-            "-0.000425562, -0.000292547, -0.000215797, -0.000141648, -0.000148493, -0.000113406, -8.26387e-05, -1.99105e-05", \
-            "-0.000500663, -0.000410271, -0.000329115, -0.000242346, -0.000155556, -0.000106661, -8.91776e-05, -5.41056e-05", \
-            "-0.000472726, -0.000439293, -0.000387439, -0.000307316, -0.000219773, -0.00015003, -9.42259e-05, -8.51602e-05", \
-            "-0.000331263, -0.000365494, -0.000363093, -0.000334512, -0.000270062, -0.000192273, -0.000130192, -9.07828e-05", \
-            "7.72555e-05, -5.23025e-05, -0.000133589, -0.000199247, -0.000226282, -0.000200585, -0.000152726, -0.000107202", \
-            "0.00103851, 0.000765378, 0.000563741, 0.000340421, 0.000138084, -2.53897e-06, -6.37334e-05, -7.32832e-05", \
-            "0.00315824, 0.00268232, 0.00229561, 0.00181979, 0.00130393, 0.000820099, 0.000444097, 0.000197725" \
+            "-0.000319553, -0.000194098, -0.000138827, -0.000100294, -6.78198e-05, -6.355e-05, -4.63505e-05, -3.75404e-05", \
+            "-0.00042725, -0.000292859, -0.000213751, -0.000150146, -0.000100734, -7.97281e-05, -6.37354e-05, -6.0531e-05", \
+            "-0.00049947, -0.000410671, -0.000329368, -0.000238852, -0.000163603, -0.000113093, -8.19155e-05, -7.16817e-05", \
+            "-0.000475215, -0.00044012, -0.000387982, -0.000307144, -0.000219817, -0.000149603, -0.000103797, -7.62582e-05", \
+            "-0.000329019, -0.000364221, -0.000365756, -0.000335368, -0.00027017, -0.00019481, -0.000134075, -9.33243e-05", \
+            "7.70714e-05, -5.40877e-05, -0.000134607, -0.000200799, -0.00022523, -0.000200594, -0.000152939, -0.000107913", \
+            "0.00103785, 0.000764492, 0.000563874, 0.000341456, 0.000137863, -2.42292e-06, -6.35914e-05, -7.3378e-05", \
+            "0.00315908, 0.00268307, 0.00229556, 0.00181914, 0.00130354, 0.000820757, 0.000444162, 0.000197979" \
           );
         }
       }
@@ -282,28 +282,28 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0112452, 0.0117611, 0.0120485, 0.0121446, 0.0127581, 0.0121412, 0.0124992, 0.011317", \
-            "0.0109627, 0.0114407, 0.0117706, 0.0119446, 0.0123297, 0.0122354, 0.0124777, 0.0123092", \
-            "0.0108639, 0.011104, 0.0113376, 0.0116836, 0.0118722, 0.012008, 0.0119257, 0.0106915", \
-            "0.0110316, 0.0110808, 0.0111855, 0.0114432, 0.0117269, 0.0119486, 0.0119214, 0.0114322", \
-            "0.0116963, 0.0114591, 0.0113717, 0.0113966, 0.0115698, 0.0117705, 0.0118973, 0.0117549", \
-            "0.0133522, 0.0126871, 0.0123161, 0.0119915, 0.0118271, 0.0118031, 0.0118954, 0.0118519", \
-            "0.0172387, 0.015897, 0.015016, 0.014089, 0.0132389, 0.0126039, 0.0122568, 0.0120623", \
-            "0.0258066, 0.0234536, 0.0216985, 0.0196822, 0.0176163, 0.0157208, 0.0141809, 0.0131032" \
+            "0.0112628, 0.0117969, 0.0120249, 0.012166, 0.0120919, 0.0123901, 0.0123709, 0.0123714", \
+            "0.0109553, 0.0114358, 0.0117425, 0.0119992, 0.0121004, 0.0120616, 0.0123783, 0.0123929", \
+            "0.010858, 0.0110977, 0.0113492, 0.0116587, 0.0119252, 0.0120474, 0.0118781, 0.0107942", \
+            "0.0110409, 0.0110858, 0.0112058, 0.0114409, 0.0117273, 0.0119456, 0.0119879, 0.0113663", \
+            "0.0116859, 0.0114533, 0.0113852, 0.0114099, 0.0115711, 0.0117948, 0.0119311, 0.0117761", \
+            "0.0133532, 0.0126968, 0.0123217, 0.0120005, 0.0118107, 0.0118033, 0.0118986, 0.0118613", \
+            "0.0172428, 0.0159024, 0.0150151, 0.0140825, 0.0132403, 0.0126011, 0.0122557, 0.0120748", \
+            "0.0258011, 0.0234487, 0.0216988, 0.0196866, 0.017619, 0.0157162, 0.0141871, 0.0131066" \
           );
         }
         fall_power (energy_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "-0.00234201, -0.00176538, -0.00155643, -0.00138278, -0.00179754, -0.00105566, -0.00149649, -0.000983604", \
-            "-0.00266693, -0.0021265, -0.0018277, -0.00154165, -0.00158708, -0.00145726, -0.00134148, -0.0010867", \
-            "-0.00283652, -0.00251773, -0.00221702, -0.0019045, -0.001583, -0.00141143, -0.00135768, -0.00121936", \
-            "-0.00263848, -0.00256484, -0.002392, -0.00211765, -0.00180925, -0.00156518, -0.00136161, -0.00134368", \
-            "-0.00197802, -0.0021972, -0.00223208, -0.00216449, -0.00196034, -0.00169548, -0.00148346, -0.00135057", \
-            "-0.000221629, -0.000861581, -0.00124383, -0.0015601, -0.00172515, -0.00167843, -0.00153861, -0.00139494", \
-            "0.00379039, 0.00251956, 0.00162956, 0.000667179, -0.000201699, -0.000823595, -0.00112921, -0.00122063", \
-            "0.0124836, 0.0103428, 0.00867583, 0.00666889, 0.00452939, 0.00253091, 0.00096738, -8.44427e-05" \
+            "-0.00232363, -0.00176774, -0.00154527, -0.00139796, -0.00127936, -0.00126539, -0.00120237, -0.00117002", \
+            "-0.00267299, -0.00212703, -0.00181731, -0.00157726, -0.00139772, -0.00132181, -0.00126527, -0.00125112", \
+            "-0.00283012, -0.00251797, -0.00221987, -0.00188907, -0.00161796, -0.00143842, -0.00132746, -0.00129196", \
+            "-0.00264831, -0.00256874, -0.0023975, -0.00211668, -0.00180947, -0.00156328, -0.00140314, -0.0013053", \
+            "-0.00196923, -0.00219219, -0.00224278, -0.00216953, -0.00196094, -0.00170812, -0.00150197, -0.00136242", \
+            "-0.000222345, -0.000868591, -0.00124785, -0.00156628, -0.0017191, -0.00167849, -0.00153992, -0.00139911", \
+            "0.00378784, 0.00251609, 0.00163008, 0.000671289, -0.00020258, -0.00082274, -0.0011286, -0.00122389", \
+            "0.0124868, 0.0103457, 0.00867563, 0.0066663, 0.0045278, 0.00253354, 0.000966424, -8.45303e-05" \
           );
         }
       }
@@ -400,28 +400,28 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.008, 0.036, 0.072, 0.144, 0.288, 0.576, 1.152, 2.4");
           values ( \
-            "0.0204372, 0.021531, 0.0221512, 0.0226275, 0.0220375, 0.0226224, 0.0236031, 0.0145288", \
-            "0.0201822, 0.0211795, 0.0217886, 0.0222537, 0.0223826, 0.0232062, 0.0233897, 0.0236947", \
-            "0.0196907, 0.0204865, 0.0210458, 0.0216311, 0.0220959, 0.0224473, 0.0228597, 0.0226325", \
-            "0.0194234, 0.0200863, 0.0205803, 0.0211593, 0.0216342, 0.021793, 0.0219305, 0.0187968", \
-            "0.0197156, 0.020108, 0.0204927, 0.021026, 0.0215867, 0.0220732, 0.0222026, 0.019056", \
-            "0.0209882, 0.0210269, 0.0212475, 0.021651, 0.0221568, 0.0226801, 0.0230046, 0.0245782", \
-            "0.0244133, 0.0238093, 0.0237676, 0.0239413, 0.0243199, 0.0248077, 0.0252959, 0.0258502", \
-            "0.0324156, 0.0305517, 0.0300586, 0.0298709, 0.029966, 0.0302847, 0.030749, 0.0309803" \
+            "0.0204361, 0.0215194, 0.022159, 0.0226318, 0.0229008, 0.0230563, 0.0234095, 0.0231992", \
+            "0.0201821, 0.0211804, 0.0217941, 0.022299, 0.0226554, 0.0229772, 0.0234092, 0.022875", \
+            "0.0196872, 0.0204849, 0.0210504, 0.0216276, 0.0221255, 0.0224917, 0.0226634, 0.0220644", \
+            "0.0194701, 0.0200918, 0.020585, 0.0211591, 0.0216343, 0.0217899, 0.0220793, 0.0184671", \
+            "0.0197239, 0.0201117, 0.0205042, 0.0210267, 0.0215862, 0.0220603, 0.0221856, 0.0190594", \
+            "0.0209875, 0.02102, 0.0212435, 0.0216454, 0.0221562, 0.02268, 0.0230029, 0.0245747", \
+            "0.0244107, 0.0238058, 0.0237681, 0.0239453, 0.024319, 0.0248083, 0.0252964, 0.0258422", \
+            "0.032419, 0.0305546, 0.0300584, 0.0298683, 0.0299644, 0.0302873, 0.0307474, 0.03098" \
           );
         }
         fall_power (energy_8x8_2400ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.008, 0.036, 0.072, 0.144, 0.288, 0.576, 1.152, 2.4");
           values ( \
-            "0.0309732, 0.0320969, 0.0327529, 0.0331516, 0.0339013, 0.0335016, 0.0334783, 0.033463", \
-            "0.0307053, 0.0317831, 0.0324276, 0.0328191, 0.0333208, 0.0343537, 0.0330436, 0.029678", \
-            "0.030255, 0.0311365, 0.0317186, 0.0323591, 0.0327259, 0.0324826, 0.03298, 0.0311389", \
-            "0.0300072, 0.0307327, 0.0312759, 0.0319209, 0.0324217, 0.0327662, 0.0326373, 0.033213", \
-            "0.0303574, 0.0307516, 0.0311609, 0.0317508, 0.0323437, 0.0327595, 0.0330426, 0.033274", \
-            "0.0316737, 0.0316098, 0.031863, 0.0323122, 0.0328998, 0.0333951, 0.0337707, 0.0339136", \
-            "0.0351819, 0.0343658, 0.0342913, 0.0344947, 0.0349097, 0.0354206, 0.0358605, 0.0362477", \
-            "0.0431944, 0.0411242, 0.0404631, 0.0402073, 0.0403243, 0.0406945, 0.0411168, 0.0415011" \
+            "0.0309846, 0.0321195, 0.0327335, 0.0331734, 0.0333322, 0.0335994, 0.0335225, 0.0332315", \
+            "0.0307021, 0.0317794, 0.0324, 0.0328749, 0.0331124, 0.0332045, 0.0331485, 0.0331536", \
+            "0.0302468, 0.0311302, 0.0317341, 0.0322933, 0.0326777, 0.0328436, 0.032732, 0.0325253", \
+            "0.0300567, 0.0307465, 0.0313084, 0.031917, 0.0324225, 0.0327589, 0.0328433, 0.0330489", \
+            "0.0303472, 0.0307444, 0.0311919, 0.0317724, 0.0323459, 0.0327964, 0.0330931, 0.0333043", \
+            "0.0316746, 0.0316197, 0.0318689, 0.0323215, 0.0328799, 0.0333954, 0.0337755, 0.0339285", \
+            "0.0351861, 0.0343714, 0.0342904, 0.034488, 0.0349112, 0.035418, 0.0358591, 0.0362686", \
+            "0.0431885, 0.0411191, 0.0404635, 0.040212, 0.0403271, 0.0406897, 0.0411221, 0.0415058" \
           );
         }
       }
@@ -518,28 +518,28 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.016, 0.072, 0.144, 0.288, 0.576, 1.152, 2.304, 4.8");
           values ( \
-            "0.0499601, 0.0520624, 0.0534529, 0.054762, 0.0541699, 0.0547733, 0.056417, 0.0565789", \
-            "0.049435, 0.0513907, 0.0527675, 0.054115, 0.0545199, 0.055368, 0.0572085, 0.0579637", \
-            "0.0486001, 0.0501998, 0.0514343, 0.0527368, 0.0538388, 0.0552092, 0.0564196, 0.0544527", \
-            "0.0481778, 0.0494045, 0.0504522, 0.0517391, 0.0529072, 0.0535894, 0.0530721, 0.0542292", \
-            "0.0489521, 0.049548, 0.0501929, 0.0513647, 0.0526252, 0.0536208, 0.0538293, 0.0500306", \
-            "0.0521135, 0.0516102, 0.0519199, 0.0526727, 0.0537505, 0.0548711, 0.0559731, 0.0622094", \
-            "0.0603825, 0.0578645, 0.0573305, 0.0574126, 0.0580626, 0.0590852, 0.0600579, 0.0601753", \
-            "0.0788692, 0.0729243, 0.0707951, 0.069711, 0.0695097, 0.0699865, 0.0708729, 0.0715971" \
+            "0.0499515, 0.0520181, 0.0534852, 0.0547369, 0.0555532, 0.0559255, 0.0573722, 0.0572235", \
+            "0.0494368, 0.0513954, 0.0527977, 0.0540677, 0.0549651, 0.0553957, 0.0573932, 0.056294", \
+            "0.0486028, 0.0502015, 0.0514321, 0.0527518, 0.0539321, 0.055189, 0.0561496, 0.0541865", \
+            "0.0482302, 0.0494141, 0.050472, 0.0517366, 0.0529082, 0.0535668, 0.0546462, 0.0544219", \
+            "0.0489698, 0.0495404, 0.0502851, 0.0513888, 0.0526252, 0.0536056, 0.0537887, 0.0500003", \
+            "0.0521118, 0.0515934, 0.0519104, 0.0526587, 0.0537332, 0.0548712, 0.0559723, 0.0621956", \
+            "0.0603761, 0.0578561, 0.0573317, 0.0574224, 0.0580605, 0.0590873, 0.0600588, 0.0601909", \
+            "0.0788775, 0.0729314, 0.0707946, 0.0697048, 0.0695059, 0.0699928, 0.070867, 0.0716039" \
           );
         }
         fall_power (energy_8x8_4800ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.016, 0.072, 0.144, 0.288, 0.576, 1.152, 2.304, 4.8");
           values ( \
-            "0.0686016, 0.071114, 0.0728775, 0.0741768, 0.0760433, 0.075392, 0.0729091, 0.0785437", \
-            "0.0681743, 0.0705818, 0.0722796, 0.0735432, 0.0749719, 0.078733, 0.0743573, 0.0643793", \
-            "0.067301, 0.0692192, 0.0706445, 0.072427, 0.0736332, 0.0728321, 0.0742723, 0.0672202", \
-            "0.0667241, 0.0682647, 0.0695198, 0.0711829, 0.072647, 0.0737663, 0.0737342, 0.0751304", \
-            "0.0674462, 0.0682238, 0.0691004, 0.0705125, 0.0721077, 0.0733721, 0.0743068, 0.0751141", \
-            "0.0702242, 0.0699741, 0.070445, 0.0714214, 0.0728771, 0.0742746, 0.0754668, 0.0759157", \
-            "0.0777935, 0.0758015, 0.0754674, 0.0757669, 0.0766635, 0.0779749, 0.0792522, 0.0803775", \
-            "0.0952944, 0.09023, 0.0884366, 0.0875361, 0.0875567, 0.0883422, 0.0894709, 0.0907339" \
+            "0.0686292, 0.0711646, 0.0728352, 0.0742216, 0.0748976, 0.0756903, 0.0756053, 0.0751731", \
+            "0.0681666, 0.0705738, 0.0722159, 0.0736648, 0.0745337, 0.0749497, 0.0748909, 0.0751377", \
+            "0.0672779, 0.0692047, 0.0706866, 0.0722397, 0.0734576, 0.0741014, 0.0740736, 0.0737215", \
+            "0.0668442, 0.0683009, 0.0696038, 0.0711733, 0.0726488, 0.07375, 0.0741635, 0.0748125", \
+            "0.0674216, 0.0682066, 0.0691782, 0.0705682, 0.0721132, 0.0734658, 0.074434, 0.0751879", \
+            "0.0702266, 0.0699984, 0.0704592, 0.0714439, 0.0728275, 0.0742753, 0.0754793, 0.0759532", \
+            "0.0778038, 0.0758154, 0.0754653, 0.0757504, 0.0766671, 0.0779686, 0.0792488, 0.0804347", \
+            "0.0952803, 0.0902174, 0.0884375, 0.0875474, 0.0875637, 0.0883306, 0.0894833, 0.0907468" \
           );
         }
       }

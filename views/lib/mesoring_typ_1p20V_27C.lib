@@ -164,28 +164,28 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00434658, 0.00450783, 0.0046254, 0.00468188, 0.00488355, 0.00472627, 0.00497156, 0.00472467", \
-            "0.00427866, 0.00439544, 0.00450564, 0.00458436, 0.0047333, 0.00470595, 0.00483946, 0.00471788", \
-            "0.0043255, 0.00434918, 0.00438797, 0.00448744, 0.0045598, 0.00462578, 0.00458525, 0.00404793", \
-            "0.00450857, 0.00445417, 0.00443668, 0.00446312, 0.00452654, 0.00460204, 0.00459637, 0.00436956", \
-            "0.0050102, 0.00483565, 0.0047237, 0.00463402, 0.00458814, 0.00459103, 0.0046108, 0.00453218", \
-            "0.0061744, 0.00581715, 0.00556383, 0.00528366, 0.00503618, 0.00483757, 0.00473692, 0.00464289", \
-            "0.00875032, 0.0081345, 0.00764183, 0.00704738, 0.00640979, 0.0058206, 0.00533364, 0.00498428", \
-            "0.0142067, 0.0132629, 0.0124225, 0.011309, 0.0100147, 0.00866419, 0.00739517, 0.0062765" \
+            "0.00435702, 0.00452142, 0.00461741, 0.00468889, 0.00467455, 0.0048099, 0.00481624, 0.00482169", \
+            "0.004275, 0.00439322, 0.00449524, 0.00460285, 0.00466123, 0.00464994, 0.00480544, 0.00483008", \
+            "0.00432399, 0.0043471, 0.00439311, 0.00447864, 0.00457818, 0.00463913, 0.00456903, 0.00408367", \
+            "0.00451139, 0.00445538, 0.00444242, 0.00446219, 0.00452668, 0.00460095, 0.00461942, 0.00434646", \
+            "0.00500692, 0.00483381, 0.00472775, 0.00463784, 0.0045887, 0.00460021, 0.00462299, 0.00453963", \
+            "0.00617473, 0.00582032, 0.00556566, 0.00528651, 0.00503133, 0.00483764, 0.00473814, 0.00464638", \
+            "0.0087517, 0.00813634, 0.00764156, 0.00704525, 0.00641026, 0.00581973, 0.00533324, 0.00498948", \
+            "0.0142048, 0.0132612, 0.0124226, 0.0113104, 0.0100156, 0.00866269, 0.00739703, 0.00627807" \
           );
         }
         fall_power (energy_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "-0.000637465, -0.000450052, -0.000346367, -0.000270078, -0.000383283, -0.000135844, -0.000273761, -0.000106309", \
-            "-0.00072497, -0.000576406, -0.00046432, -0.000355875, -0.000337706, -0.000277211, -0.000227357, -0.00014734", \
-            "-0.000716165, -0.000665048, -0.000593465, -0.000488694, -0.0003689, -0.000284676, -0.000243511, -0.000192633", \
-            "-0.000541489, -0.000582592, -0.000573368, -0.000526441, -0.000436124, -0.000341803, -0.000259801, -0.00023254", \
-            "-6.93702e-05, -0.000233931, -0.000322987, -0.000391078, -0.000402457, -0.000354341, -0.00029001, -0.000239156", \
-            "0.00108636, 0.000728996, 0.000475077, 0.000208903, -2.33374e-05, -0.000159897, -0.000208159, -0.000207777", \
-            "0.00365066, 0.00301928, 0.00251099, 0.00190519, 0.00128238, 0.00072723, 0.000322168, 6.9652e-05", \
-            "0.00909239, 0.00812101, 0.0072567, 0.00611154, 0.00478532, 0.00343795, 0.00222591, 0.00123784" \
+            "-0.000621463, -0.00044095, -0.000345968, -0.00027388, -0.000218232, -0.000202853, -0.000177997, -0.000164252", \
+            "-0.000728446, -0.000578049, -0.000466289, -0.000362211, -0.000277628, -0.000234811, -0.000204148, -0.000195578", \
+            "-0.000714164, -0.000664471, -0.000592705, -0.000485868, -0.000376219, -0.000291531, -0.000235453, -0.000213871", \
+            "-0.000544589, -0.000583886, -0.000576904, -0.000526334, -0.000436153, -0.000341401, -0.000269991, -0.000223176", \
+            "-6.65472e-05, -0.000232321, -0.000326445, -0.000393513, -0.000402553, -0.000356178, -0.000293181, -0.000241476", \
+            "0.00108613, 0.000726721, 0.000473777, 0.000206906, -2.05188e-05, -0.000159904, -0.000208218, -0.000207956", \
+            "0.00364982, 0.00301814, 0.00251116, 0.00190652, 0.0012821, 0.000727682, 0.000322338, 7.07923e-05", \
+            "0.00909345, 0.00812196, 0.00725663, 0.0061107, 0.0047848, 0.0034388, 0.00222507, 0.0012383" \
           );
         }
       }
@@ -282,28 +282,28 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0138723, 0.0145235, 0.014982, 0.0151853, 0.0159761, 0.0151136, 0.015044, 0.0139366", \
-            "0.0137455, 0.014157, 0.014565, 0.0148436, 0.0154051, 0.0152639, 0.0156309, 0.0161274", \
-            "0.0140647, 0.0140881, 0.0141984, 0.0145388, 0.0147756, 0.0149882, 0.0147919, 0.0155136", \
-            "0.0148962, 0.0145789, 0.0144652, 0.0145084, 0.0146999, 0.0149393, 0.0148678, 0.0139224", \
-            "0.0170437, 0.0161949, 0.0156809, 0.0152633, 0.0150163, 0.0149606, 0.0149736, 0.0146065", \
-            "0.0219015, 0.0202481, 0.0191349, 0.0179339, 0.0168759, 0.0160169, 0.0155461, 0.015102", \
-            "0.0324583, 0.0297053, 0.0275834, 0.025086, 0.0224462, 0.0200196, 0.0180057, 0.0165244", \
-            "0.0545747, 0.0504637, 0.0469078, 0.0422741, 0.0369649, 0.0314671, 0.0263185, 0.021769" \
+            "0.0139174, 0.0145783, 0.0149498, 0.0152134, 0.0151397, 0.0156564, 0.0156614, 0.0156555", \
+            "0.0137346, 0.0141487, 0.0145251, 0.0149162, 0.0151169, 0.0150408, 0.0156422, 0.0156915", \
+            "0.0140586, 0.0140822, 0.0142168, 0.0145052, 0.0148469, 0.0150408, 0.0147277, 0.0156555", \
+            "0.0149076, 0.0145836, 0.0144843, 0.0145051, 0.0147004, 0.0149351, 0.0149581, 0.0138314", \
+            "0.0170309, 0.0161878, 0.0156968, 0.0152772, 0.0150183, 0.014995, 0.0150204, 0.0146353", \
+            "0.0219028, 0.0202604, 0.0191421, 0.0179452, 0.0168577, 0.0160172, 0.0155506, 0.0151151", \
+            "0.0324636, 0.0297124, 0.0275823, 0.0250776, 0.0224481, 0.0200164, 0.0180041, 0.0165427", \
+            "0.0545677, 0.0504573, 0.0469082, 0.0422799, 0.0369685, 0.0314612, 0.0263253, 0.0217739" \
           );
         }
         fall_power (energy_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "-0.00364339, -0.00285639, -0.00245857, -0.00216446, -0.00263176, -0.00165571, -0.00221753, -0.00155376", \
-            "-0.00386409, -0.00330172, -0.00288228, -0.00246409, -0.00242902, -0.00221158, -0.00202378, -0.00169628", \
-            "-0.0036572, -0.00353439, -0.00329026, -0.00293147, -0.00249265, -0.00220037, -0.0020685, -0.00186773", \
-            "-0.00284528, -0.00311639, -0.00313607, -0.00301098, -0.00271356, -0.00239464, -0.00209992, -0.00203024", \
-            "-0.000800883, -0.00161959, -0.00204839, -0.00238944, -0.00250527, -0.00237982, -0.00218185, -0.00202421", \
-            "0.00403545, 0.00237357, 0.00124858, 9.66935e-05, -0.000908442, -0.00153036, -0.0017984, -0.0018601", \
-            "0.0145577, 0.0117336, 0.00954447, 0.0069886, 0.00440025, 0.00209917, 0.000399977, -0.00068596", \
-            "0.0366267, 0.0323945, 0.028741, 0.0239692, 0.0185226, 0.0130272, 0.00809691, 0.00406117" \
+            "-0.0035779, -0.00282806, -0.00245432, -0.00218026, -0.00197756, -0.001925, -0.00183469, -0.00178514", \
+            "-0.00386525, -0.00330631, -0.00288313, -0.00249627, -0.00219041, -0.00203648, -0.00192837, -0.00189574", \
+            "-0.00364919, -0.00353068, -0.00329113, -0.00291658, -0.0025292, -0.00223134, -0.00203303, -0.00195882", \
+            "-0.00285756, -0.0031215, -0.003151, -0.00301004, -0.00271376, -0.00239258, -0.0021487, -0.00198583", \
+            "-0.0007898, -0.00161325, -0.00206208, -0.00239929, -0.00250591, -0.00239226, -0.00220123, -0.00203749", \
+            "0.00403454, 0.00236462, 0.00124344, 8.87558e-05, -0.000897103, -0.00153042, -0.00179953, -0.00186373", \
+            "0.0145544, 0.0117292, 0.00954514, 0.00699389, 0.00439911, 0.00210099, 0.000400738, -0.00068711", \
+            "0.0366308, 0.0323982, 0.0287407, 0.0239659, 0.0185205, 0.0130306, 0.00809351, 0.00406139" \
           );
         }
       }
@@ -400,28 +400,28 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.008, 0.036, 0.072, 0.144, 0.288, 0.576, 1.152, 2.4");
           values ( \
-            "0.0252766, 0.0266514, 0.0275353, 0.0280705, 0.026581, 0.0268187, 0.0268163, 0.0287751", \
-            "0.0248643, 0.0260288, 0.0268338, 0.0275065, 0.0279478, 0.0276288, 0.025712, 0.0235469", \
-            "0.0244631, 0.0251886, 0.0258136, 0.0265745, 0.0269732, 0.0265664, 0.0254363, 0.028981", \
-            "0.024744, 0.0252064, 0.0256841, 0.0264286, 0.0271596, 0.027613, 0.0253963, 0.018161", \
-            "0.0262337, 0.0262389, 0.0265567, 0.0270968, 0.0277662, 0.0284966, 0.0298812, 0.0205332", \
-            "0.0303631, 0.0295514, 0.0294975, 0.029741, 0.0302389, 0.0308636, 0.0310609, 0.0283849", \
-            "0.040009, 0.0376611, 0.0370085, 0.0367599, 0.036913, 0.0373392, 0.0380654, 0.0364245", \
-            "0.0610361, 0.0559178, 0.0541019, 0.0530378, 0.0525317, 0.0525113, 0.0529001, 0.0536564" \
+            "0.0252946, 0.0266314, 0.027473, 0.0281398, 0.0286238, 0.0294477, 0.0288288, 0.0290495", \
+            "0.0248714, 0.0260206, 0.0268202, 0.027613, 0.0283741, 0.0284373, 0.0283967, 0.0281734", \
+            "0.0244015, 0.0251764, 0.0258301, 0.0265665, 0.0270984, 0.0266911, 0.0253246, 0.0272253", \
+            "0.0247335, 0.0252121, 0.0257123, 0.0264283, 0.0271594, 0.027615, 0.0253484, 0.0183332", \
+            "0.0262442, 0.026245, 0.0265436, 0.0270915, 0.0277663, 0.028487, 0.0298481, 0.0205048", \
+            "0.0303621, 0.0295426, 0.0294925, 0.0297333, 0.0302496, 0.0308636, 0.0310594, 0.0283762", \
+            "0.0400057, 0.0376566, 0.0370092, 0.0367651, 0.0369119, 0.037341, 0.0380661, 0.0364148", \
+            "0.0610403, 0.0559216, 0.0541017, 0.0530345, 0.0525296, 0.0525148, 0.0528954, 0.0536562" \
           );
         }
         fall_power (energy_8x8_2400ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.008, 0.036, 0.072, 0.144, 0.288, 0.576, 1.152, 2.4");
           values ( \
-            "0.0387716, 0.0401371, 0.04102, 0.0415131, 0.0413879, 0.0417053, 0.0410513, 0.0408777", \
-            "0.0383437, 0.0395809, 0.0402692, 0.0412293, 0.041427, 0.039972, 0.0440665, 0.042721", \
-            "0.0380051, 0.0388578, 0.0395525, 0.0404314, 0.040808, 0.0412739, 0.0417445, 0.0411774", \
-            "0.0383728, 0.0388755, 0.0394409, 0.0402804, 0.0410056, 0.0415729, 0.0417285, 0.043549", \
-            "0.040105, 0.040024, 0.0403581, 0.0409853, 0.0417264, 0.0423211, 0.0427177, 0.0441362", \
-            "0.044556, 0.0434249, 0.0433797, 0.0436969, 0.0443196, 0.0449507, 0.0454511, 0.0461897", \
-            "0.0546403, 0.0517495, 0.0509851, 0.0507756, 0.0510139, 0.0515309, 0.0520585, 0.0525602", \
-            "0.075829, 0.0705306, 0.0682992, 0.0670431, 0.0665953, 0.0667143, 0.0671173, 0.0674908" \
+            "0.0387414, 0.0401391, 0.0409495, 0.0415541, 0.0417809, 0.0421034, 0.0414256, 0.0425491", \
+            "0.0383234, 0.0395697, 0.0403722, 0.0410502, 0.0414041, 0.0413876, 0.0415386, 0.0422369", \
+            "0.0379552, 0.0388424, 0.0395836, 0.0403705, 0.0410003, 0.0414459, 0.0415146, 0.0411944", \
+            "0.0383865, 0.0388957, 0.0395045, 0.0402738, 0.0410066, 0.0415655, 0.0418657, 0.0433928", \
+            "0.0400929, 0.0400167, 0.0403749, 0.0410004, 0.0417294, 0.0423791, 0.0427968, 0.0441957", \
+            "0.0445573, 0.0434377, 0.0433872, 0.0437087, 0.0443014, 0.044951, 0.0454586, 0.0462165", \
+            "0.0546457, 0.0517569, 0.050984, 0.0507667, 0.0510159, 0.0515277, 0.052057, 0.0525912", \
+            "0.0758221, 0.070524, 0.0682997, 0.0670493, 0.0665991, 0.0667078, 0.0671234, 0.0674923" \
           );
         }
       }
@@ -518,28 +518,28 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.016, 0.072, 0.144, 0.288, 0.576, 1.152, 2.304, 4.8");
           values ( \
-            "0.0624175, 0.0648582, 0.0666914, 0.0684328, 0.0695964, 0.0771927, 0.0715802, 0.0219803", \
-            "0.0616363, 0.0637976, 0.0654794, 0.0672799, 0.0685737, 0.0703368, 0.0698586, 0.0682909", \
-            "0.0609458, 0.0623027, 0.0636067, 0.0653456, 0.066302, 0.0656568, 0.0670247, 0.065238", \
-            "0.0618966, 0.0623399, 0.0632065, 0.064867, 0.0663836, 0.0671058, 0.0651895, 0.0396473", \
-            "0.0657594, 0.0649102, 0.0653068, 0.0663136, 0.067631, 0.0690876, 0.0747299, 0.0583366", \
-            "0.0759122, 0.0723966, 0.0716514, 0.0717626, 0.0725924, 0.0739554, 0.0758365, 0.0786655", \
-            "0.0984087, 0.0904104, 0.0876221, 0.0862506, 0.086043, 0.0866799, 0.0878023, 0.0916184", \
-            "0.144642, 0.131346, 0.124377, 0.119899, 0.117749, 0.117078, 0.117386, 0.117613" \
+            "0.0623839, 0.0648534, 0.0667405, 0.0684195, 0.0695299, 0.0719547, 0.0704347, 0.070645", \
+            "0.0616104, 0.0638081, 0.0655332, 0.0672854, 0.0691098, 0.0702385, 0.0696186, 0.0695892", \
+            "0.0608689, 0.062279, 0.0636465, 0.0653135, 0.0666903, 0.0667343, 0.0670743, 0.0681489", \
+            "0.0618886, 0.062425, 0.0633629, 0.0648595, 0.0663839, 0.0671059, 0.0651539, 0.0394925", \
+            "0.0657851, 0.064925, 0.0652749, 0.0663023, 0.0676347, 0.0690971, 0.0747291, 0.0583797", \
+            "0.07591, 0.0723754, 0.0716393, 0.0717439, 0.0726191, 0.0739555, 0.0758435, 0.0786941", \
+            "0.0984006, 0.0903998, 0.0876237, 0.0862631, 0.0860403, 0.0866843, 0.0878043, 0.0916869", \
+            "0.144653, 0.131355, 0.124377, 0.119891, 0.117744, 0.117086, 0.117378, 0.1176" \
           );
         }
         fall_power (energy_8x8_4800ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.016, 0.072, 0.144, 0.288, 0.576, 1.152, 2.304, 4.8");
           values ( \
-            "0.0858611, 0.0887441, 0.0912982, 0.0930053, 0.0913106, 0.0965097, 0.0909961, 0.0889021", \
-            "0.0850406, 0.0878541, 0.0896035, 0.0930155, 0.092586, 0.0904802, 0.101465, 0.112254", \
-            "0.0843666, 0.0861486, 0.0877649, 0.0900596, 0.0913832, 0.0929209, 0.0942155, 0.093093", \
-            "0.0850673, 0.0860531, 0.0872662, 0.0893331, 0.0913493, 0.0930944, 0.0938152, 0.0985635", \
-            "0.088699, 0.0883874, 0.0890097, 0.0904085, 0.0923081, 0.094062, 0.0952645, 0.0990094", \
-            "0.0982429, 0.0955236, 0.0952073, 0.0957306, 0.0971543, 0.0988779, 0.100499, 0.102832", \
-            "0.12014, 0.113219, 0.1111, 0.110244, 0.110502, 0.111707, 0.11321, 0.115042", \
-            "0.166432, 0.153347, 0.147499, 0.143944, 0.142316, 0.142233, 0.143125, 0.144536" \
+            "0.0857813, 0.0888894, 0.0910682, 0.0929577, 0.0939152, 0.0948352, 0.0935678, 0.0962253", \
+            "0.0850344, 0.0877924, 0.0898479, 0.0918393, 0.0930792, 0.0933626, 0.0940109, 0.0956782", \
+            "0.0842418, 0.0861086, 0.087843, 0.0899159, 0.0918193, 0.0932983, 0.0937387, 0.0930666", \
+            "0.0850989, 0.0861029, 0.0874326, 0.0893165, 0.0913522, 0.0930763, 0.0941636, 0.0981652", \
+            "0.0886696, 0.0883703, 0.0890518, 0.0904458, 0.0923166, 0.094212, 0.095477, 0.0991609", \
+            "0.0982466, 0.0955564, 0.0952276, 0.0957613, 0.0971119, 0.0988805, 0.100521, 0.102901", \
+            "0.120154, 0.113239, 0.1111, 0.110226, 0.110508, 0.1117, 0.113207, 0.115122", \
+            "0.166416, 0.153336, 0.147506, 0.143963, 0.142332, 0.142221, 0.143143, 0.14455" \
           );
         }
       }
