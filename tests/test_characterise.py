@@ -167,7 +167,7 @@ def raw_runs(slews, loads):
 
 def write_cache(cache, netlists, **changes):
     entry = {"cell": "inv_x1", "corner": CORNER, "vdd": VDD, "temp": 27,
-             "netlist_sha256": run.digest(netlists / "inv_x1.spice"), "version": run.version(),
+             "fingerprint": run.fingerprint("inv_x1", CORNER, netlists),
              "slews": list(grid.SLEWS), "loads": list(grid.loads(1)), "runs": raw_runs(grid.SLEWS, grid.loads(1))}
     entry.update(changes)
     path = run.cache_path(cache, "inv_x1", CORNER)
@@ -227,11 +227,11 @@ def kit_grid(cache, netlists):
 
 
 def extract_again(cache, netlists):
-    (netlists / "inv_x1.spice").write_text("* extracted again\n")
+    (netlists / "inv_x1.spice").write_text(".subckt inv_x1 Y A VDD VSS\n* extracted again\n.ends inv_x1\n")
 
 
 def other_decks(cache, netlists):
-    write_cache(cache, netlists, version="0000000000000000")
+    write_cache(cache, netlists, fingerprint="0000000000000000")
 
 
 @pytest.mark.parametrize("spoil,says", [

@@ -74,6 +74,13 @@ class Arc:
     side: tuple  # ((pin, level), ...) of the other inputs
 
 
+def output_edge(sense, edge):
+    """Edge of the output that an input edge makes on a unate arc."""
+    if sense == "positive_unate":
+        return edge
+    return {"rise": "fall", "fall": "rise"}[edge]
+
+
 def arcs(cell):
     """Every input-to-output arc with each side state that lets the input switch the output."""
     found = []

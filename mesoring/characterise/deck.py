@@ -1,4 +1,5 @@
 from ..kit import kit_root
+from .cells import output_edge
 
 # ohm for drive 1, above the slow corner's pull-up, for the settling window only
 SETTLE_RESISTANCE = 12e3
@@ -72,16 +73,16 @@ def arc_deck(cell, arc, corner, netlist, ports, slew_ns, loads_pf):
         settled = stop * 0.9
         lines.append(f"alter cload = {load:.6e}")
         for edge in ("rise", "fall"):
-            output_edge = edge if arc.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
+            output = output_edge(arc.sense, edge)
             before, after = (0, vdd) if edge == "rise" else (vdd, 0)
             tag = f"{index}{edge[0]}"
             lines += [
                 f"alter @vin[pwl] = [ 0 {before:g} {start:.6e} {before:g} {end:.6e} {after:g} ]",
                 f"tran {stop / POINTS:.4e} {stop:.6e}",
                 f"meas tran delay_{tag} trig v({arc.pin}) val={half:g} {edge}=1 "
-                f"targ v({arc.output}) val={half:g} {output_edge}=1",
+                f"targ v({arc.output}) val={half:g} {output}=1",
             ]
-            if output_edge == "rise":
+            if output == "rise":
                 lines.append(f"meas tran slew_{tag} trig v({arc.output}) val={low:g} rise=1 "
                              f"targ v({arc.output}) val={high:g} rise=1")
             else:

@@ -20,14 +20,6 @@ RESULT = re.compile(r"RESULT (\d+) (rise|fall|state) (\w+) (\S+)$")
 FAILURE = re.compile(r"error|failed|too small|aborted|singular|no convergence|not found", re.I)
 
 
-def version():
-    """Changes whenever the decks or the grid change, so that a stale cache is simulated again."""
-    digest = hashlib.sha256()
-    for module in (deck, grid):
-        digest.update(Path(module.__file__).read_bytes())
-    return digest.hexdigest()[:16]
-
-
 @dataclass
 class Job:
     cell: str
@@ -169,6 +161,17 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def fingerprint(name, corner_name, netlists):
+    """Digest of the decks that a cell needs at a corner and of its netlist.
+
+    A cache is simulated again exactly when this changes; the netlist's own path is left out, so that a
+    copy of the project reads the same cache.
+    """
+    path = netlist_path(netlists, name)
+    text = "".join(job.text for job in plan(name, corner_name, netlists)).replace(str(path), "{netlist}")
+    return hashlib.sha256(text.encode() + digest(path).encode()).hexdigest()
+
+
 def fresh(cache, name, corner_name, netlists):
     path = cache_path(cache, name, corner_name)
     if not path.is_file():
@@ -179,8 +182,7 @@ def fresh(cache, name, corner_name, netlists):
         return False
     if not isinstance(entry, dict):
         return False
-    return (entry.get("version") == version()
-            and entry.get("netlist_sha256") == digest(netlist_path(netlists, name)))
+    return entry.get("fingerprint") == fingerprint(name, corner_name, netlists)
 
 
 def load(cache, name, corner_name):
@@ -216,7 +218,7 @@ def characterise(names, corners, netlists, cache, work, workers, ngspice="ngspic
         name, corner_name = key
         corner = find_corner(corner_name)
         entry = {"cell": name, "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp,
-                 "netlist_sha256": digest(netlist_path(netlists, name)), "version": version(), "runs": []}
+                 "fingerprint": fingerprint(name, corner_name, netlists), "runs": []}
         if name != FLOP:
             cell_grid = grid.grid(find_cell(name).drive)
             entry["slews"], entry["loads"] = list(cell_grid.slews), list(cell_grid.loads)

@@ -1,5 +1,5 @@
 from . import CharacteriseError, deck, grid
-from .cells import FLOP, arcs, cell as find_cell, states
+from .cells import FLOP, arcs, cell as find_cell, output_edge, states
 from .corners import corner as find_corner
 from .run import ARC_FIGURES, EDGES
 
@@ -15,7 +15,7 @@ def results(run):
     return found
 
 
-def arc_tables(cell, corner, raw_rows, cell_grid, where):
+def arc_tables(cell, corner, raw_rows, cell_grid, arc):
     """Delay, transition, internal energy and input charge by output edge, from one arc's slew rows."""
     vdd = corner.vdd
     tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -28,16 +28,16 @@ def arc_tables(cell, corner, raw_rows, cell_grid, where):
             stop = deck.window(slew * 1e-9, load, cell.drive)
             for edge in EDGES:
                 value = {figure: found[(column, edge, figure)] for figure in ARC_FIGURES}
-                output_edge = edge if where.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge]
-                target = vdd if output_edge == "rise" else 0.0
+                output = output_edge(arc.sense, edge)
+                target = vdd if output == "rise" else 0.0
                 if abs(value["final"] - target) > SETTLED * vdd:
                     raise CharacteriseError(f"{cell.name} {corner.name}: output at {value['final']:.3f} V, not "
                                             f"settled at slew {slew} ns and load {load_pf} pF")
                 leakage = -(value["before"] + value["after"]) / 2 * stop
-                energy = (-value["supply"] - leakage) * vdd - (load * vdd * vdd if output_edge == "rise" else 0.0)
-                tables[f"cell_{output_edge}"][row].append(value["delay"] * 1e9)
-                tables[f"{output_edge}_transition"][row].append(value["slew"] * 1e9)
-                tables[f"{output_edge}_power"][row].append(energy * 1e12)
+                energy = (-value["supply"] - leakage) * vdd - (load * vdd * vdd if output == "rise" else 0.0)
+                tables[f"cell_{output}"][row].append(value["delay"] * 1e9)
+                tables[f"{output}_transition"][row].append(value["slew"] * 1e9)
+                tables[f"{output}_power"][row].append(energy * 1e12)
                 tables[f"{edge}_capacitance"][row].append(abs(value["input"]) / vdd * 1e12)
     return tables
 

@@ -1,10 +1,9 @@
 import re
 from pathlib import Path
 
-from . import grid, tables
+from . import CharacteriseError, grid, tables
 from .cells import FLOP, cell as find_cell
 from .corners import corner as find_corner
-from . import CharacteriseError
 from .run import fresh, load
 
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
