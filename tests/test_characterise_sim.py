@@ -214,6 +214,21 @@ def test_clock_capacitance(characterised):
         assert relative(measured, kit_figure) < CLOCK_LIMIT
 
 
+# Charge over a settled window gives equal rising and falling figures (3.30 and 3.31 fF), while the kit's
+# Liberty splits them 2.97 and 2.54 fF, so ours lies 30 % above the kit's falling figure.
+@pytest.mark.parametrize("edge", [
+    "rise",
+    pytest.param("fall", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "listed miss: the CLK fall capacitance is 30 % above the kit's fall_capacitance"))),
+])
+def test_clock_capacitance_by_edge(characterised, edge):
+    library = read(kit.stdcell_dir() / "lib" / KIT_LIBERTY[CORNER.name])
+    kit_figure = library["cells"][FLOP]["inputs"]["CLK"][f"{edge}_capacitance"]
+    measured = characterised["clock_capacitance"][edge]
+    print(f"CLK {edge} {measured * 1e3:.4f} fF, kit {kit_figure * 1e3:.4f} fF")
+    assert relative(measured, kit_figure) < CLOCK_LIMIT
+
+
 # FAILING RUNS
 def test_missing_netlist(tmp_path):
     with pytest.raises(CharacteriseError, match=f"^characterise: no extracted netlist {tmp_path}/inv_x1.spice; "
