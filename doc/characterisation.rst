@@ -110,7 +110,8 @@ and _16, sg13g2_tiehi, sg13g2_tielo and sg13g2_nand2_1, extracted by signoff fro
 ``parasitics = "c"`` and characterised by the same code on the same grid. Its ``reference`` check holds
 our tables to the kit's shipped Liberty of the same process and supply (the kit's typical tables are at
 25 C, ours at 27 C). The median error of delays and slews, from ``signoff run signoff/kit_twins.toml``
-on the Liberty of ``make PDK=ihp-sg13g2 models`` at commit 7ab4a93, run in the working tree:
+on the Liberty of ``make PDK=ihp-sg13g2 models`` at commit 7ab4a93, run in the working tree, and the
+same to the last digit in ``.ci/run`` on a fresh clone of commit 157fc72:
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +155,7 @@ Delay at the fanout-of-one load
 ``study/fo1_delays.py`` reads our Liberty, the twins' Liberty and the kit's shipped Liberty, and prints
 the delay of each buffering cell at 40 ps input slew and its fanout-of-one load. The kit's tables hold
 neither point, so its figure is interpolated bilinearly, as static timing would read it. Rise / fall in
-ps at typ_1p20V_27C, from the run above:
+ps at typ_1p20V_27C, from the runs above (the fresh clone of 157fc72 printed the same table):
 
 .. list-table::
    :header-rows: 1

@@ -117,11 +117,14 @@ flexcell.
 
 `.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list.
 
-| step | cost in `.ci/run` on a fresh clone of commit c36a76f, empty HOME, 8 cores |
+| step | cost in `.ci/run` on a fresh clone of commit 157fc72, empty HOME, 8 cores |
 | --- | --- |
-| whole `.ci/run`, including the virtual environment | 560 s wall, 703 s of CPU (user and system) |
-| Python tests (ring check, tap LVS and hybrid-row cases drawn with the generator) | 254 s |
-| `signoff run signoff/mesoring.toml`, check times as signoff prints them | faults (the two ring-gap entries) 116 s, abutment 21 s, logic 17 s, drc 12 s, spec 11 s |
+| whole `.ci/run`, including the virtual environment | 1071 s wall (17 min 51 s), 41.7 min of CPU (user and system) |
+| Python tests (ring check, tap LVS and hybrid-row cases drawn with the generator, characteriser tests with their ngspice runs) | 437 s |
+| `mesoring characterise`, 420 ngspice runs on 8 workers | 177 s |
+| `signoff run signoff/mesoring.toml`, longest checks as signoff prints them | faults (two ring-gap entries and the halved delay) 148 s, abutment 31 s, arcs 26 s, spec 24 s, drc 22 s, logic 21 s |
+| `signoff run signoff/kit_twins.toml` | arcs 20 s, logic 11 s, reference 11 s |
 
-Nearly all of CI runs on one core at a time (the kit's LVS and DRC decks run one process each), so a
-2-core machine should take about as long. That estimate was not run.
+The characterisation runs on every core. The rest of CI runs mostly on one core at a time (the kit's LVS
+and DRC decks run one process each), so a 2-core machine should take about 25 to 30 minutes. That
+estimate was not run.
