@@ -57,14 +57,15 @@ characterise: extract
 	$(PYTHON) -m mesoring characterise --jobs $(JOBS) $(CORNERS:%=--corner %) $(CELLS) $(TWINS) $(FLOP)
 
 # from the cache alone, so that a changed writer needs no simulation
+LIBERTY_CORNERS ?= $(CORNERS)
 liberty: $(VENV)/done
-	for corner in $(CORNERS); do \
+	for corner in $(LIBERTY_CORNERS); do \
 	  $(PYTHON) -m mesoring liberty --corner $$corner --library mesoring_$$corner --lef $(BUILD)/views/lef/*.lef \
 	    --out $(LIB)/mesoring_$$corner.lib $(CELLS) || exit 1; \
 	  $(PYTHON) -m mesoring liberty --corner $$corner --library kit_twins_$$corner --lef $(KIT_LEF) \
 	    --out $(LIB)/kit_twins_$$corner.lib $(TWINS) || exit 1; \
+	  $(PYTHON) -m mesoring clock-pin --corner $$corner --out $(LIB)/$(FLOP)_clock_$$corner.csv || exit 1; \
 	done
-	$(PYTHON) -m mesoring clock-pin $(CORNERS:%=--corner %) --out $(LIB)/$(FLOP)_clock.csv
 
 verilog: $(VENV)/done
 	$(PYTHON) -m mesoring views --liberty $(LIB)/mesoring_typ_1p20V_27C.lib $(CELLS)
@@ -75,11 +76,7 @@ models: characterise
 
 hot: extract
 	$(PYTHON) -m mesoring characterise --jobs $(JOBS) --corner $(HOT) $(CELLS) $(TWINS) $(FLOP)
-	$(PYTHON) -m mesoring liberty --corner $(HOT) --library mesoring_$(HOT) --lef $(BUILD)/views/lef/*.lef \
-	  --out $(LIB)/mesoring_$(HOT).lib $(CELLS)
-	$(PYTHON) -m mesoring liberty --corner $(HOT) --library kit_twins_$(HOT) --lef $(KIT_LEF) \
-	  --out $(LIB)/kit_twins_$(HOT).lib $(TWINS)
-	$(PYTHON) -m mesoring clock-pin --corner $(HOT) --out $(LIB)/$(FLOP)_clock_$(HOT).csv
+	$(MAKE) liberty LIBERTY_CORNERS=$(HOT)
 
 # committed copies; the 150 C Liberty stays out, because CI does not build it
 views: models

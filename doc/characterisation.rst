@@ -130,8 +130,8 @@ closest of those came to 74 % of the allowance (sg13g2_inv_4 and sg13g2_inv_1, r
 fast_1p32V_m40C).
 
 The twins also give the CLK capacitance of sg13g2_dfrbp_1, the first divider stage of the rings, by charge
-over swing at the 40 ps slew with D low (``make models`` writes ``build/views/lib/sg13g2_dfrbp_1_clock.csv``,
-``make hot`` the 150 C figure). From the same run, rising and falling clock:
+over swing at the 40 ps slew with D low (``make models`` and ``make hot`` write
+``build/views/lib/sg13g2_dfrbp_1_clock_CORNER.csv``). From the same run, rising and falling clock:
 
 .. list-table::
    :header-rows: 1
