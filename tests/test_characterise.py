@@ -2,6 +2,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,8 +10,9 @@ import pytest
 from drawing import garbage
 from mesoring.characterise import CharacteriseError
 from mesoring.characterise import grid, run, writer
+from mesoring.cells import catalogue
 from mesoring.characterise.cells import FLOP, OWN, TWINS, arcs, evaluate
-from mesoring.characterise.grid import OutsideGrid, point
+from mesoring.characterise.corners import CI_CORNERS, CORNERS
 from mesoring.characterise.run import Job, parse, simulate
 from mesoring.liberty import lookup, read
 
@@ -19,23 +21,29 @@ CORNER = "typ_1p20V_27C"
 VDD = 1.2
 
 
-# GRID
-def test_grid_points():
-    cell_grid = grid.grid(1)
-    assert point(cell_grid, 0.04, 0.0045) == (grid.STATED_SLEW, grid.STATED_LOAD)
-    assert point(cell_grid, 2.5074, 0.3) == (7, 7)
-    assert point(grid.grid(4), 0.0186, 0.018) == (0, 1)
+# CELL AND CORNER LISTS
+ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("slew,load,says", [
-    (0.04, 0.3 + 1e-6, "load 0.300001 is outside the index 0.001 to 0.3"),
-    (2.5074 + 1e-6, 0.0045, "slew 2.5074 is outside the index 0.0186 to 2.5074"),
-    (0.01, 0.0045, "slew 0.01 is outside the index"),
-    (0.05, 0.0045, "slew 0.05 is between the points of the index"),
-])
-def test_point_off_the_grid(slew, load, says):
-    with pytest.raises(OutsideGrid, match=re.escape(says)):
-        point(grid.grid(1), slew, load)
+def configuration(name):
+    with (ROOT / "signoff" / name).open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_twin_lists_agree():
+    makefile = (ROOT / "Makefile").read_text()
+    make_twins = re.search(r"^TWINS := ((?:.*\\\n)*.*)$", makefile, re.M).group(1).replace("\\\n", " ").split()
+    assert sorted(make_twins) == sorted(configuration("kit_twins.toml")["library"]["cells"]) == sorted(TWINS)
+    assert re.search(r"^FLOP := (\S+)$", makefile, re.M).group(1) == FLOP
+    assert sorted(OWN) == sorted(catalogue())
+
+
+def test_corners_agree():
+    ours = [(corner.name, corner.process, corner.vdd, corner.temp) for corner in map(CORNERS.get, CI_CORNERS)]
+    for name in ("mesoring.limits.toml", "kit_twins.toml"):
+        listed = [(corner["name"], corner["process"], corner["vdd"], corner["temp"])
+                  for corner in configuration(name)["corner"]]
+        assert listed == ours, name
 
 
 # FUNCTIONS AND ARCS
@@ -167,7 +175,7 @@ def raw_runs(slews, loads):
 
 def write_cache(cache, netlists, **changes):
     entry = {"cell": "inv_x1", "corner": CORNER, "vdd": VDD, "temp": 27,
-             "fingerprint": run.fingerprint("inv_x1", CORNER, netlists),
+             "fingerprint": run.fingerprint(run.plan("inv_x1", CORNER, netlists), run.netlist_path(netlists, "inv_x1")),
              "slews": list(grid.SLEWS), "loads": list(grid.loads(1)), "runs": raw_runs(grid.SLEWS, grid.loads(1))}
     entry.update(changes)
     path = run.cache_path(cache, "inv_x1", CORNER)

@@ -6,6 +6,7 @@ SETTLE_RESISTANCE = 12e3
 SELF_LOAD = 6e-15  # F per unit of drive
 LEAD_IN = 50e-12
 POINTS = 500  # least time points a transient
+ARC_FIGURES = ("delay", "slew", "supply", "input", "before", "after", "final")
 
 
 def header(corner):
@@ -44,8 +45,8 @@ def window(slew, load, drive):
     return LEAD_IN + 2 * ramp(slew) + settle
 
 
-def instance(cell, ports):
-    return f"Xdut {' '.join(ports)} {cell.name}"
+def instance(name, ports):
+    return f"Xdut {' '.join(ports)} {name}"
 
 
 def supplies(side=()):
@@ -62,7 +63,7 @@ def arc_deck(cell, arc, corner, netlist, ports, slew_ns, loads_pf):
     lines = [f"* {cell.name} {arc.pin} to {arc.output} at {slew_ns:g} ns, {corner.name}", header(corner),
              f".include {netlist}"]
     lines += supplies(arc.side)
-    lines += [f"Vin {arc.pin} 0 pwl(0 0 1 0)", instance(cell, ports), f"Cload {arc.output} 0 1f", ".control"]
+    lines += [f"Vin {arc.pin} 0 pwl(0 0 1 0)", instance(cell.name, ports), f"Cload {arc.output} 0 1f", ".control"]
     for index, load_pf in enumerate(loads_pf):
         load = load_pf * 1e-12
         stop = window(slew, load, cell.drive)
@@ -95,7 +96,7 @@ def arc_deck(cell, arc, corner, netlist, ports, slew_ns, loads_pf):
                 f"meas tran after_{tag} avg i(vvdd) from={settled:.6e} to={stop:.6e}",
                 f"meas tran final_{tag} find v({arc.output}) at={last:.6e}",
             ]
-            for name in ("delay", "slew", "supply", "input", "before", "after", "final"):
+            for name in ARC_FIGURES:
                 lines.append(f"echo RESULT {index} {edge} {name} $&{name}_{tag}")
             lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -107,7 +108,7 @@ def leakage_deck(cell, states, corner, netlist, ports):
     lines = [f"* {cell.name} leakage, {corner.name}", header(corner), f".include {netlist}"]
     lines += supplies()
     lines += [f"Vin_{pin} {pin} 0 0" for pin in cell.inputs]
-    lines += [instance(cell, ports), ".control"]
+    lines += [instance(cell.name, ports), ".control"]
     for index, state in enumerate(states):
         for pin, level in state.items():
             lines.append(f"alter vin_{pin} dc = {corner.vdd if level else 0:g}")
@@ -136,7 +137,7 @@ def clock_deck(name, corner, netlist, ports, slew_ns, hold=1e-9):
     waveform = " ".join(f"{time:.6e} {level:g}" for time, level in points)
     lines = [f"* {name} clock pin, {corner.name}", header(corner), f".include {netlist}"]
     lines += supplies() + ["Vd D 0 0", "Vreset RESET_B 0 {vdd}", f"Vin CLK 0 pwl({waveform})",
-                           f"Xdut {' '.join(ports)} {name}", ".control", f"tran {stop / POINTS:.4e} {stop:.6e}",
+                           instance(name, ports), ".control", f"tran {stop / POINTS:.4e} {stop:.6e}",
                            f"meas tran input_0r integ i(vin) from={measured - LEAD_IN / 2:.6e} to={fall:.6e}",
                            f"meas tran input_0f integ i(vin) from={fall:.6e} to={stop:.6e}",
                            "echo RESULT 0 rise input $&input_0r", "echo RESULT 0 fall input $&input_0f",

@@ -19,14 +19,6 @@ class Grid:
     slews: tuple
     loads: tuple
 
-    @property
-    def max_transition(self):
-        return self.slews[-1]
-
-    @property
-    def max_capacitance(self):
-        return self.loads[-1]
-
 
 def loads(drive):
     return tuple(round(load * drive, 6) for load in LOADS_X1)
@@ -35,18 +27,3 @@ def loads(drive):
 def grid(drive):
     return Grid(SLEWS, loads(drive))
 
-
-class OutsideGrid(ValueError):
-    pass
-
-
-def point(grid, slew, load):
-    """Row and column of a grid point; a slew or load off the index is an error, never extrapolated."""
-    for value, index, what in ((slew, grid.slews, "slew"), (load, grid.loads, "load")):
-        if not any(abs(value - entry) <= 1e-9 for entry in index):
-            low, high = index[0], index[-1]
-            where = "outside" if not low <= value <= high else "between the points of"
-            raise OutsideGrid(f"{what} {value:g} is {where} the index {low:g} to {high:g}")
-    row = min(range(len(grid.slews)), key=lambda i: abs(grid.slews[i] - slew))
-    column = min(range(len(grid.loads)), key=lambda i: abs(grid.loads[i] - load))
-    return row, column

@@ -15,7 +15,6 @@ from .cells import FLOP, arcs, cell as find_cell, states, subckt_ports
 from .corners import corner as find_corner
 
 EDGES = ("rise", "fall")
-ARC_FIGURES = ("delay", "slew", "supply", "input", "before", "after", "final")
 RESULT = re.compile(r"RESULT (\d+) (rise|fall|state) (\w+) (\S+)$")
 FAILURE = re.compile(r"error|failed|too small|aborted|singular|no convergence|not found", re.I)
 
@@ -55,7 +54,7 @@ def plan(name, corner_name, netlists):
         for row, slew in enumerate(cell_grid.slews):
             text = deck.arc_deck(cell, arc, corner, path, ports, slew, cell_grid.loads)
             expected = [(column, edge, figure) for column in range(len(cell_grid.loads))
-                        for edge in EDGES for figure in ARC_FIGURES]
+                        for edge in EDGES for figure in deck.ARC_FIGURES]
             jobs.append(Job(name, corner_name, str(number), row, text, expected))
     input_states = states(cell)
     jobs.append(Job(name, corner_name, "leakage", -1, deck.leakage_deck(cell, input_states, corner, path, ports),
@@ -161,18 +160,17 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def fingerprint(name, corner_name, netlists):
-    """Digest of the decks that a cell needs at a corner and of its netlist.
+def fingerprint(jobs, netlist):
+    """Digest of a cell's decks at one corner and of its netlist.
 
     A cache is simulated again exactly when this changes; the netlist's own path is left out, so that a
     copy of the project reads the same cache.
     """
-    path = netlist_path(netlists, name)
-    text = "".join(job.text for job in plan(name, corner_name, netlists)).replace(str(path), "{netlist}")
-    return hashlib.sha256(text.encode() + digest(path).encode()).hexdigest()
+    text = "".join(job.text for job in jobs).replace(str(netlist), "{netlist}")
+    return hashlib.sha256(text.encode() + digest(netlist).encode()).hexdigest()
 
 
-def fresh(cache, name, corner_name, netlists):
+def fresh(cache, name, corner_name, netlists, jobs=None):
     path = cache_path(cache, name, corner_name)
     if not path.is_file():
         return False
@@ -182,7 +180,8 @@ def fresh(cache, name, corner_name, netlists):
         return False
     if not isinstance(entry, dict):
         return False
-    return entry.get("fingerprint") == fingerprint(name, corner_name, netlists)
+    jobs = jobs or plan(name, corner_name, netlists)
+    return entry.get("fingerprint") == fingerprint(jobs, netlist_path(netlists, name))
 
 
 def load(cache, name, corner_name):
@@ -202,12 +201,12 @@ def load(cache, name, corner_name):
 
 def characterise(names, corners, netlists, cache, work, workers, ngspice="ngspice", report=say):
     """Simulate every cell and corner whose cache is missing or stale, then write the caches."""
-    todo = [(name, corner) for corner in corners for name in names if not fresh(cache, name, corner, netlists)]
-    for name, corner in ((n, c) for c in corners for n in names if (n, c) not in todo):
+    plans = {(name, corner): plan(name, corner, netlists) for corner in corners for name in names}
+    todo = [key for key, jobs in plans.items() if not fresh(cache, *key, netlists, jobs)]
+    for name, corner in (key for key in plans if key not in todo):
         report(f"characterise: {name} at {corner} is up to date")
     if not todo:
         return
-    plans = {key: plan(*key, netlists) for key in todo}
     jobs = [job for key in todo for job in plans[key]]
     report(f"characterise: {len(todo)} cell corners, {len(jobs)} ngspice runs on {workers} workers")
     started = time.monotonic()
@@ -218,7 +217,7 @@ def characterise(names, corners, netlists, cache, work, workers, ngspice="ngspic
         name, corner_name = key
         corner = find_corner(corner_name)
         entry = {"cell": name, "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp,
-                 "fingerprint": fingerprint(name, corner_name, netlists), "runs": []}
+                 "fingerprint": fingerprint(plans[key], netlist_path(netlists, name)), "runs": []}
         if name != FLOP:
             cell_grid = grid.grid(find_cell(name).drive)
             entry["slews"], entry["loads"] = list(cell_grid.slews), list(cell_grid.loads)

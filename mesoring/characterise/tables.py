@@ -1,7 +1,8 @@
 from . import CharacteriseError, deck, grid
 from .cells import FLOP, arcs, cell as find_cell, output_edge, states
 from .corners import corner as find_corner
-from .run import ARC_FIGURES, EDGES
+from .deck import ARC_FIGURES
+from .run import EDGES
 
 SETTLED = 0.02  # share of the swing left at the end of a transient
 

@@ -100,24 +100,20 @@ def cell_group(entry, area):
     merged = merged_arcs(entry) if cell.kind == "logic" else {}
     for output, function in cell.outputs.items():
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";']
-        driven = [arc["tables"] for (_, arc_output), arc in merged.items() if arc_output == output]
+        driven = [(pin, arc) for (pin, arc_output), arc in merged.items() if arc_output == output]
         if driven:
             try:
-                limit = max_capacitance(entry["loads"], driven, entry["slews"][-1])
+                limit = max_capacitance(entry["loads"], [arc["tables"] for _, arc in driven], entry["slews"][-1])
             except CharacteriseError as error:
                 raise CharacteriseError(f"{name} at {entry['corner']}: {error}") from None
             lines.append(f"      max_capacitance : {number(limit)};")
-        for (pin, arc_output), arc in merged.items():
-            if arc_output != output:
-                continue
+        for pin, arc in driven:
             lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {arc['sense']};",
                       "        timing_type : combinational;"]
             for kind in TIMING:
                 lines += table(kind, template_name("delay", entry["loads"]), entry, arc["tables"][kind], 8)
             lines.append("      }")
-        for (pin, arc_output), arc in merged.items():
-            if arc_output != output:
-                continue
+        for pin, arc in driven:
             lines += ["      internal_power () {", f'        related_pin : "{pin}";']
             for kind in POWER:
                 lines += table(kind, template_name("energy", entry["loads"]), entry, arc["tables"][kind], 8)
@@ -143,7 +139,7 @@ def cell_group(entry, area):
 
 
 def header(library, corner, entries):
-    slews = entries[0]["slews"] if entries and "slews" in entries[0] else list(grid.SLEWS)
+    slews = grid.SLEWS
     lines = [
         f"/* {library}: written by mesoring characterise (mesoring/characterise/writer.py) from ngspice runs",
         "   on the netlists that signoff extract writes; regenerate it, do not edit it. */",
