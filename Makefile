@@ -3,6 +3,7 @@
 #   make PDK=ihp-sg13g2 test    tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation,
 #                               signoff run of the library and of the kit twins, pending list
 #   make PDK=ihp-sg13g2 hot     Liberty at slow_1p08V_150C, outside what CI compares
+#   make PDK=ihp-sg13g2 sampler the sampler block, placed and routed by OpenROAD-flow-scripts
 
 KIT := ihp-sg13g2
 BUILD := build
@@ -21,6 +22,10 @@ JOBS ?= $(shell nproc)
 LIB := $(BUILD)/views/lib
 KIT_LEF = $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
+# The platform sets the site, the ties and the smallest buffer unconditionally, so a block names ours here
+ORFS_OWN := PLACE_SITE=MesoSite TIEHI_CELL_AND_PORT='tiehi L_HI' TIELO_CELL_AND_PORT='tielo L_LO' \
+            MIN_BUF_CELL_AND_PORTS='buf_x8 A X'
+
 # KIT GUARD: STOP BEFORE ANYTHING IS WRITTEN
 ifneq ($(PDK),$(KIT))
 $(error PDK=$(if $(PDK),$(PDK),(unset)) is not supported; Mesoring is drawn for $(KIT) only, so run make PDK=$(KIT) ...)
@@ -33,8 +38,8 @@ $(error the kit folder $(PDK_ROOT)/$(KIT) does not exist or has no libs.tech)
 endif
 export PDK PDK_ROOT
 
-.PHONY: all cells extract characterise liberty verilog models hot views ring-check tap-lvs hybrid-drc test \
-        pytest signoff flexcell-probe clean
+.PHONY: all cells extract characterise liberty verilog models hot views sampler ring-check tap-lvs hybrid-drc \
+        test pytest signoff flexcell-probe clean
 
 all: models
 
@@ -85,6 +90,14 @@ views: models
 	done
 	rm -rf views/lib && mkdir -p views/lib && cp $(CORNERS:%=$(LIB)/mesoring_%.lib) views/lib/
 
+# BLOCKS
+sampler: models
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
+	rm -rf $(BUILD)/sampler
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sampler/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BUILD)/sampler NUM_CORES=$(JOBS) $(ORFS_OWN)
+	$(PYTHON) -m pytest -q tests/blocks/test_sampler.py
+
 # OWN CHECKS
 ring-check: cells
 	$(PYTHON) -m mesoring ring-check --work $(BUILD)/ring_check $(GDS)
@@ -95,11 +108,12 @@ tap-lvs: cells
 hybrid-drc: cells
 	$(PYTHON) -m mesoring hybrid-drc --work $(BUILD)/hybrid_drc $(GDS)
 
+# the block tests run with their blocks
 pytest: cells
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --ignore=tests/blocks
 
 # SIGN-OFF: ONLY A LAST LINE OF SIGNOFF PASS IS SIGNED OFF; OPEN MEANS EVERY MISS IS ON signoff/pending
-signoff: models
+signoff: models sampler
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
