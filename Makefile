@@ -1,9 +1,10 @@
 # Mesoring: guard-ringed standard cells for IHP SG13G2
-#   make PDK=ihp-sg13g2         build the library into build/
-#   make PDK=ihp-sg13g2 test    tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation,
-#                               signoff run of the library and of the kit twins, pending list
-#   make PDK=ihp-sg13g2 hot     Liberty at slow_1p08V_150C, outside what CI compares
-#   make PDK=ihp-sg13g2 sampler the sampler block, placed and routed by OpenROAD-flow-scripts
+#   make PDK=ihp-sg13g2            build the library into build/
+#   make PDK=ihp-sg13g2 test       tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation,
+#                                  sampler block, signoff run of the library and of the kit twins, pending list
+#   make PDK=ihp-sg13g2 hot        Liberty at slow_1p08V_150C, outside what CI compares
+#   make PDK=ihp-sg13g2 sampler    the sampler block, placed and routed by OpenROAD-flow-scripts
+#   make PDK=ihp-sg13g2 datasheet  doc/datasheet.rst beside the kit's cells, from this build
 
 KIT := ihp-sg13g2
 BUILD := build
@@ -12,7 +13,6 @@ PYTHON := $(VENV)/bin/python
 SETUP_PYTHON ?= python3
 CELLS := inv_x1 inv_x4 buf_x8 clkbuf_x16 tiehi tielo fill
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-CONFIGS := signoff/mesoring.toml signoff/kit_twins.toml
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
 HOT := slow_1p08V_150C
 TWINS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 \
@@ -20,6 +20,11 @@ TWINS := sg13g2_inv_1 sg13g2_inv_2 sg13g2_inv_4 sg13g2_inv_8 sg13g2_inv_16 \
 FLOP := sg13g2_dfrbp_1
 JOBS ?= $(shell nproc)
 LIB := $(BUILD)/views/lib
+SHELL := bash
+
+# wall and CPU time of a target's main command, printed for the CI record
+TIMED = TIMEFORMAT="time: $@ %R s wall, %U s user, %S s system"; time
+
 KIT_LEF = $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 # The platform sets the site, the ties and the smallest buffer unconditionally, so a block names ours here
@@ -39,7 +44,7 @@ endif
 export PDK PDK_ROOT
 
 .PHONY: all cells extract characterise liberty verilog models hot views sampler ring-check tap-lvs hybrid-drc \
-        test pytest signoff flexcell-probe clean
+        datasheet datasheet-test test pytest signoff signoff-mesoring signoff-kit_twins flexcell-probe clean
 
 all: models
 
@@ -59,7 +64,7 @@ extract: cells
 	signoff extract signoff/kit_twins.toml $(TWINS) $(FLOP) -j $(JOBS)
 
 characterise: extract
-	$(PYTHON) -m mesoring characterise --jobs $(JOBS) $(CORNERS:%=--corner %) $(CELLS) $(TWINS) $(FLOP)
+	$(TIMED) $(PYTHON) -m mesoring characterise --jobs $(JOBS) $(CORNERS:%=--corner %) $(CELLS) $(TWINS) $(FLOP)
 
 # from the cache alone, so that a changed writer needs no simulation
 LIBERTY_CORNERS ?= $(CORNERS)
@@ -91,39 +96,49 @@ views: models
 	rm -rf views/lib && mkdir -p views/lib && cp $(CORNERS:%=$(LIB)/mesoring_%.lib) views/lib/
 
 # BLOCKS
+# The flow's own Makefile is not safe under -j, so it runs one stage at a time with NUM_CORES threads
 sampler: models
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
 	rm -rf $(BUILD)/sampler
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sampler/config.mk \
+	$(TIMED) $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sampler/config.mk \
 	  WORK_HOME=$(CURDIR)/$(BUILD)/sampler NUM_CORES=$(JOBS) $(ORFS_OWN)
-	$(PYTHON) -m pytest -q tests/blocks/test_sampler.py
+	$(PYTHON) -m pytest -q tests/built/test_sampler.py
+
+# DATASHEET: make datasheet writes the committed one, and CI builds one from its own run to test the generator
+DATASHEET_RUN ?= make PDK=$(KIT) models in the working tree of commit $(shell git rev-parse --short HEAD)
+datasheet: models
+	$(PYTHON) -m mesoring datasheet --run "$(DATASHEET_RUN)" --out doc/datasheet.rst
+
+datasheet-test: models
+	$(TIMED) $(PYTHON) -m pytest -q tests/built/test_datasheet_build.py
 
 # OWN CHECKS
 ring-check: cells
-	$(PYTHON) -m mesoring ring-check --work $(BUILD)/ring_check $(GDS)
+	$(TIMED) $(PYTHON) -m mesoring ring-check --work $(BUILD)/ring_check $(GDS)
 
 tap-lvs: cells
-	$(PYTHON) -m mesoring tap-lvs --work $(BUILD)/tap_lvs --cdl $(BUILD)/views/cdl $(GDS)
+	$(TIMED) $(PYTHON) -m mesoring tap-lvs --work $(BUILD)/tap_lvs --cdl $(BUILD)/views/cdl $(GDS)
 
 hybrid-drc: cells
-	$(PYTHON) -m mesoring hybrid-drc --work $(BUILD)/hybrid_drc $(GDS)
+	$(TIMED) $(PYTHON) -m mesoring hybrid-drc --work $(BUILD)/hybrid_drc $(GDS)
 
-# the block tests run with their blocks
+# tests of built models and blocks run with the targets that build them
 pytest: cells
-	$(PYTHON) -m pytest -q --ignore=tests/blocks
+	$(TIMED) $(PYTHON) -m pytest -q --ignore=tests/built
 
 # SIGN-OFF: ONLY A LAST LINE OF SIGNOFF PASS IS SIGNED OFF; OPEN MEANS EVERY MISS IS ON signoff/pending
-signoff: models sampler
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+signoff: signoff-mesoring signoff-kit_twins
 
-test: pytest
-	$(MAKE) ring-check
-	$(MAKE) tap-lvs
-	$(MAKE) hybrid-drc
-	$(MAKE) signoff
-	@echo "== signoff/pending =="; cat signoff/pending
+signoff-mesoring: models sampler
+	$(TIMED) signoff run signoff/mesoring.toml
+
+signoff-kit_twins: models
+	$(TIMED) signoff run signoff/kit_twins.toml
+
+# Independent targets share the cores, the longest chain first. -k lets every check finish and report.
+test:
+	@status=0; $(MAKE) -k -j$(JOBS) --output-sync=target signoff pytest datasheet-test tap-lvs hybrid-drc ring-check || status=$$?; \
+	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 flexcell-probe: $(VENV)/done
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[probe]'

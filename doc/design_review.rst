@@ -46,13 +46,18 @@ First review
      - blocker
      - Kit cells don't-use, ``DONT_BUFFER_PORTS = 1``, our tie and buffer cells named, dont_touch on every
        instance, no clock tree, and a test of the masters in ``6_final.odb``.
-     - Not built (``mesoring:routed``).
+     - ``flow/sampler/``: the platform's site, ties and smallest buffer are replaced on the flow's command
+       line, every instance and signal net is dont_touch before the floorplan, and the block has only a
+       virtual clock. ``tests/built/test_sampler.py`` compares the masters and instances of
+       ``6_final.odb`` with the row-cell list and the structural netlist, and signoff ``routed`` passes
+       its DRC and LVS.
    * - R5
      - Pins at x = 0.24 + 0.48 k put every kit pin off-track in a mixed block.
      - major
      - Our pins sit on Metal2 at x = 0.48 k inside the cell, never on an edge, on tracks at offset 0.
-     - ``tests/test_views.py::test_signal_pins_on_metal2_tracks_off_the_edges`` on every cell's LEF, and
-       signoff ``lef``.
+     - ``tests/test_views.py::test_signal_pins_on_metal2_tracks_off_the_edges`` on every cell's LEF,
+       signoff ``lef``, and ``flow/make_tracks.tcl`` (Metal2 at 0.48 um from offset 0, Metal1 at 0.42 um)
+       in the sampler, whose detailed route ended with no violation. No mixed block is routed yet.
    * - R6
      - With nSD drawn on the ntap ring the kit's LVS extracts no ntap1 and the NWell floats from VDD.
      - major

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import kit
+from .liberty import LibertyError
 
 
 def build_cells(build, names):
@@ -84,10 +85,25 @@ def main(argv=None):
     clock.add_argument("--cache", type=Path, default=Path("build/characterise/cache"))
     clock.add_argument("--corner", action="append", required=True, dest="corners")
     clock.add_argument("--out", type=Path, required=True)
+    datasheet = commands.add_parser("datasheet", help="write the datasheet of the own cells beside the kit's")
+    datasheet.add_argument("--run", required=True, help="the run that made the inputs, printed with every figure")
+    datasheet.add_argument("--lib", type=Path, default=Path("build/views/lib"),
+                           help="folder of mesoring_CORNER.lib and kit_twins_CORNER.lib")
+    datasheet.add_argument("--lef", type=Path, default=Path("build/views/lef"), help="folder of CELL.lef")
+    datasheet.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of CELL.gds")
+    datasheet.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"),
+                           help="the document; its pictures go into the folder of the same name")
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
     args = parser.parse_args(argv)
 
     kit.check_environment()
+    try:
+        return dispatch(args)
+    except LibertyError as error:
+        raise SystemExit(str(error)) from None
+
+
+def dispatch(args):
     if args.command == "cells":
         build_cells(args.build, args.names)
     elif args.command == "ring-check":
@@ -107,6 +123,9 @@ def main(argv=None):
     elif args.command == "clock-pin":
         from .characterise import writer
         print(f"wrote {writer.clock_report(args.cache, args.corners, args.out)}")
+    elif args.command == "datasheet":
+        from . import datasheet
+        return datasheet.main(args)
     elif args.command == "liberty":
         from .characterise import writer
         path = writer.write(args.names, args.corner, args.cache, args.lef, args.library, args.out, args.netlists)

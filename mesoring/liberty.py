@@ -25,7 +25,7 @@ def listed(value):
     return value if isinstance(value, list) else [value]
 
 
-def read(path):
+def read(path, reader=None):
     """Library name, nominal corner and the cells of one Liberty file as plain dicts, lists and floats."""
     path = Path(path)
 
@@ -41,7 +41,7 @@ def read(path):
         library = parse_liberty(source)
     except LibertyParserError as error:
         raise LibertyError(f"liberty: {path}: {parse_failure(error)}") from None
-    return Reader(path).library(library)
+    return (reader or Reader)(path).library(library)
 
 
 def parse_failure(error):

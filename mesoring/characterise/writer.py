@@ -17,7 +17,11 @@ def lef_areas(paths):
         path = Path(path)
         if not path.is_file():
             raise CharacteriseError(f"no LEF {path}")
-        for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1", path.read_text(), re.M | re.S):
+        try:
+            text = path.read_text()
+        except UnicodeDecodeError:
+            raise CharacteriseError(f"{path}: not a LEF text file") from None
+        for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1", text, re.M | re.S):
             size = re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", body, re.M)
             if not size:
                 raise CharacteriseError(f"{path}: MACRO {name} has no SIZE")
