@@ -143,16 +143,22 @@ flexcell.
 
 ## CI
 
-`.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list.
+`.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list. The test
+target runs its parts as independent make targets under `make -k -j$(nproc)`, so that the Python tests,
+the own checks, the characterisation, the sampler and the two signoff runs share the cores, and each target
+prints its wall and CPU time on a `time:` line.
 
-| step | cost in `.ci/run` on a fresh clone of commit 157fc72, empty HOME, 8 cores |
+| target | cost in `.ci/run` on a fresh clone of commit 25f8c33, empty HOME, 8 cores (wall, CPU) |
 | --- | --- |
-| whole `.ci/run`, including the virtual environment | 1071 s wall (17 min 51 s), 41.7 min of CPU (user and system) |
-| Python tests (ring check, tap LVS and hybrid-row cases drawn with the generator, characteriser tests with their ngspice runs) | 437 s |
-| `mesoring characterise`, 420 ngspice runs on 8 workers | 177 s |
-| `signoff run signoff/mesoring.toml`, longest checks as signoff prints them | faults (two ring-gap entries and the halved delay) 148 s, abutment 31 s, arcs 26 s, spec 24 s, drc 22 s, logic 21 s |
-| `signoff run signoff/kit_twins.toml` | arcs 20 s, logic 11 s, reference 11 s |
+| whole `.ci/run`, including the virtual environment | 481 s (8 min 1 s), 39.0 min of CPU (user and system) |
+| `pytest` (ring check, tap LVS, hybrid-row and datasheet cases, characteriser tests with their ngspice runs) | 400 s, 5.6 min |
+| `characterise`, 420 ngspice runs on 8 workers | 180 s, 19.0 min |
+| `sampler`, the flow from netlist to GDS and its test | 77 s, 1.5 min |
+| `signoff-mesoring` (faults 129 s, routed 27 s, abutment 26 s, arcs 22 s as signoff prints them) | 158 s, 6.8 min |
+| `signoff-kit_twins` | 18 s, 1.5 min |
+| `hybrid-drc`, `tap-lvs`, `ring-check`, `datasheet-test` | 124 s, 88 s, 50 s, 17 s |
 
-The characterisation runs on every core. The rest of CI runs mostly on one core at a time (the kit's LVS
-and DRC decks run one process each), so a 2-core machine should take about 25 to 30 minutes. That
+The Python tests are the longest single target and start as soon as the cells are drawn. The
+characterisation, the sampler and the library's signoff run follow one another beside them, and end
+a little earlier. A 2-core machine should need about 20 to 25 minutes, from the 39 minutes of CPU. That
 estimate was not run.
