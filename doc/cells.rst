@@ -41,7 +41,7 @@ LEF.
      - 16.93
      - sg13g2_inv_4
      - 10.89
-     - 1.55
+     - 1.56
    * - buf_x8
      - X = A
      - 15

@@ -7,10 +7,9 @@ from mesoring import kit
 from mesoring.characterise.cells import OWN, TWINS
 from mesoring.characterise.corners import CI_CORNERS, KIT_LIBERTY
 from mesoring.characterise.grid import FANOUT_OF_ONE, SLEWS, STATED_SLEW
+from mesoring.datasheet.figures import PAIRS
 from mesoring.liberty import interpolate, read
 
-PAIRS = {"inv_x1": "sg13g2_inv_1", "inv_x4": "sg13g2_inv_4", "buf_x8": "sg13g2_buf_8",
-         "clkbuf_x16": "sg13g2_buf_16"}
 
 
 def delays(cell, slew, load):
@@ -31,6 +30,8 @@ def main():
     print("| cell | load fF | ours | twin, our run | twin, kit Liberty | ours to twin run |")
     print("| --- | --- | --- | --- | --- | --- |")
     for name, twin in PAIRS.items():
+        if OWN[name].kind != "logic":
+            continue
         load = FANOUT_OF_ONE * OWN[name].drive
         assert TWINS[twin].drive == OWN[name].drive
         own, run, kit_table = (delays(cells[cell], slew, load)
