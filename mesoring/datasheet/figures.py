@@ -82,6 +82,16 @@ def timing_arc(cell, pin, output):
                   "timing", pin, output)
 
 
+def own_arc(library, name, own_name):
+    """The timing arc of a cell in a library along the own cell's input and output pins."""
+    spec = OWN[own_name]
+    cell = library["cells"].get(name)
+    if cell is None:
+        return Absent(f"the file has no cell {name}")
+    (pin,), (output,) = spec.inputs, tuple(spec.outputs)
+    return timing_arc(cell, pin, output)
+
+
 def power_group(cell, pin, output):
     return single([group for group in cell["power"]
                    if (group["related_pin"], group["pin"], group["when"]) == (pin, output, None)],
@@ -276,12 +286,7 @@ def rows(own, references):
 
 def load_bracket(library, name, own_name):
     """The two load points of a cell's cell_rise table around the fanout-of-one load, in F, or Absent."""
-    spec = OWN[own_name]
-    cell = library["cells"].get(name)
-    if cell is None:
-        return Absent(f"the file has no cell {name}")
-    (pin,), (output,) = spec.inputs, tuple(spec.outputs)
-    arc = timing_arc(cell, pin, output)
+    arc = own_arc(library, name, own_name)
     if isinstance(arc, Absent) or "cell_rise" not in arc["tables"]:
         return arc if isinstance(arc, Absent) else Absent("no cell_rise table")
     scale = library["scales"]["capacitive_load_unit"]
@@ -296,12 +301,7 @@ def load_bracket(library, name, own_name):
 # CURVES FOR THE PLOTS
 def delay_curves(library, name, own_name):
     """Delay against load at the stated slew, each edge on the table's own load points, in F and s."""
-    spec = OWN[own_name]
-    cell = library["cells"].get(name)
-    if cell is None:
-        return Absent(f"the file has no cell {name}")
-    (pin,), (output,) = spec.inputs, tuple(spec.outputs)
-    arc = timing_arc(cell, pin, output)
+    arc = own_arc(library, name, own_name)
     if isinstance(arc, Absent):
         return arc
     scales = library["scales"]
