@@ -7,11 +7,10 @@ from pathlib import Path
 import pytest
 
 from drawing import garbage
-from mesoring import kit
 from mesoring.characterise import CharacteriseError
 from mesoring.characterise.cells import OWN, TWINS
-from mesoring.characterise.corners import CI_CORNERS, KIT_LIBERTY
-from mesoring.datasheet import document, figures, generate
+from mesoring.characterise.corners import CI_CORNERS
+from mesoring.datasheet import document, figures, generate, kit_lef, kit_liberty
 from mesoring.datasheet.figures import KIT, Absent, check_area, measure, ratio, rows
 from mesoring.datasheet.sources import DatasheetError, check_gds, lef_area, read_liberty, shown, unit_scale
 from mesoring.liberty import LibertyError
@@ -23,13 +22,9 @@ OWN_LIBERTY = ROOT / "views" / "lib" / f"mesoring_{TYPICAL}.lib"
 OWN_LEF = ROOT / "views" / "lef" / "inv_x1.lef"
 
 
-def kit_lef():
-    return kit.stdcell_dir() / "lef" / "sg13g2_stdcell.lef"
-
-
 @pytest.fixture(scope="module")
 def kit_typical():
-    return read_liberty(kit.stdcell_dir() / "lib" / KIT_LIBERTY[TYPICAL])
+    return read_liberty(kit_liberty(TYPICAL))
 
 
 # ONE ROW BY HAND: INV_X1 BESIDE SG13G2_INV_1 AT TYP_1P20V_27C
