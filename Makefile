@@ -11,7 +11,9 @@ BUILD := build
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP_PYTHON ?= python3
-CELLS := inv_x1 inv_x4 buf_x8 clkbuf_x16 tiehi tielo fill
+CENTRAL := inv_x1 inv_x4 buf_x8 clkbuf_x16 tiehi tielo fill
+DRIVES := inv_x2 inv_x8 inv_x16 buf_x2 clkbuf_x4
+CELLS := $(CENTRAL) $(DRIVES)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C
 HOT := slow_1p08V_150C
@@ -43,8 +45,8 @@ $(error the kit folder $(PDK_ROOT)/$(KIT) does not exist or has no libs.tech)
 endif
 export PDK PDK_ROOT
 
-.PHONY: all cells extract characterise liberty verilog models hot views sampler ring-check tap-lvs hybrid-drc \
-        datasheet datasheet-test test pytest signoff signoff-mesoring signoff-kit_twins flexcell-probe clean
+.PHONY: all cells extract characterise liberty verilog models hot views sampler drives-block ring-check tap-lvs hybrid-drc \
+        datasheet datasheet-test test pytest signoff signoff-mesoring signoff-drives signoff-kit_twins flexcell-probe clean
 
 all: models
 
@@ -61,6 +63,7 @@ cells: $(VENV)/done
 # CHARACTERISATION: SIGNOFF'S EXTRACTED NETLISTS, OUR NGSPICE RUNS, LIBERTY AND VERILOG
 extract: cells
 	signoff extract signoff/mesoring.toml -j $(JOBS)
+	signoff extract signoff/drives.toml -j $(JOBS)
 	signoff extract signoff/kit_twins.toml $(TWINS) $(FLOP) -j $(JOBS)
 
 characterise: extract
@@ -71,14 +74,17 @@ LIBERTY_CORNERS ?= $(CORNERS)
 liberty: $(VENV)/done
 	for corner in $(LIBERTY_CORNERS); do \
 	  $(PYTHON) -m mesoring liberty --corner $$corner --library mesoring_$$corner --lef $(BUILD)/views/lef/*.lef \
-	    --out $(LIB)/mesoring_$$corner.lib $(CELLS) || exit 1; \
+	    --out $(LIB)/mesoring_$$corner.lib $(CENTRAL) || exit 1; \
+	  $(PYTHON) -m mesoring liberty --corner $$corner --library mesoring_drives_$$corner --lef $(BUILD)/views/lef/*.lef \
+	    --out $(LIB)/mesoring_drives_$$corner.lib $(DRIVES) || exit 1; \
 	  $(PYTHON) -m mesoring liberty --corner $$corner --library kit_twins_$$corner --lef $(KIT_LEF) \
 	    --out $(LIB)/kit_twins_$$corner.lib $(TWINS) || exit 1; \
 	  $(PYTHON) -m mesoring clock-pin --corner $$corner --out $(LIB)/$(FLOP)_clock_$$corner.csv || exit 1; \
 	done
 
 verilog: $(VENV)/done
-	$(PYTHON) -m mesoring views --liberty $(LIB)/mesoring_typ_1p20V_27C.lib $(CELLS)
+	$(PYTHON) -m mesoring views --liberty $(LIB)/mesoring_typ_1p20V_27C.lib $(CENTRAL)
+	$(PYTHON) -m mesoring views --liberty $(LIB)/mesoring_drives_typ_1p20V_27C.lib $(DRIVES)
 
 models: characterise
 	$(MAKE) liberty
@@ -93,7 +99,7 @@ views: models
 	for folder in cdl lef verilog; do \
 	  rm -rf views/$$folder && mkdir -p views/$$folder && cp $(BUILD)/views/$$folder/* views/$$folder/; \
 	done
-	rm -rf views/lib && mkdir -p views/lib && cp $(CORNERS:%=$(LIB)/mesoring_%.lib) views/lib/
+	rm -rf views/lib && mkdir -p views/lib && cp $(CORNERS:%=$(LIB)/mesoring_%.lib) $(CORNERS:%=$(LIB)/mesoring_drives_%.lib) views/lib/
 
 # BLOCKS
 # The flow's own Makefile is not safe under -j, so it runs one stage at a time with NUM_CORES threads
@@ -103,6 +109,14 @@ sampler: models
 	$(TIMED) $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sampler/config.mk \
 	  WORK_HOME=$(CURDIR)/$(BUILD)/sampler NUM_CORES=$(JOBS) $(ORFS_OWN)
 	$(PYTHON) -m pytest -q tests/built/test_sampler.py
+
+# The second drives get a block of their own, with buf_x2 as the smallest buffer
+drives-block: models
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
+	rm -rf $(BUILD)/drives
+	$(TIMED) $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/drives/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BUILD)/drives NUM_CORES=$(JOBS) $(ORFS_OWN) MIN_BUF_CELL_AND_PORTS='buf_x2 A X'
+	$(PYTHON) -m pytest -q tests/built/test_drives_block.py
 
 # DATASHEET: make datasheet writes the committed one, and CI builds one from its own run to test the generator
 DATASHEET_RUN ?= make PDK=$(KIT) models in the working tree of commit $(shell git rev-parse --short HEAD)
@@ -127,10 +141,14 @@ pytest: cells
 	$(TIMED) $(PYTHON) -m pytest -q --ignore=tests/built
 
 # SIGN-OFF: ONLY A LAST LINE OF SIGNOFF PASS IS SIGNED OFF; OPEN MEANS EVERY MISS IS ON signoff/pending
-signoff: signoff-mesoring signoff-kit_twins
+signoff: signoff-mesoring signoff-drives signoff-kit_twins
 
 signoff-mesoring: models sampler
 	$(TIMED) signoff run signoff/mesoring.toml
+
+# judged only once the central cells have not failed: make stops this target when signoff-mesoring does
+signoff-drives: signoff-mesoring drives-block
+	$(TIMED) signoff run signoff/drives.toml
 
 signoff-kit_twins: models
 	$(TIMED) signoff run signoff/kit_twins.toml

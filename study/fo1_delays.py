@@ -22,7 +22,9 @@ def main():
     parser.add_argument("--lib", type=Path, default=Path("build/views/lib"))
     parser.add_argument("--corner", default=CI_CORNERS[0])
     args = parser.parse_args()
-    ours = read(args.lib / f"mesoring_{args.corner}.lib")["cells"]
+    ours = {}
+    for library in ("mesoring", "mesoring_drives"):
+        ours |= read(args.lib / f"{library}_{args.corner}.lib")["cells"]
     twins = read(args.lib / f"kit_twins_{args.corner}.lib")["cells"]
     shipped = read(kit.stdcell_dir() / "lib" / KIT_LIBERTY[args.corner])["cells"]
     slew = SLEWS[STATED_SLEW]

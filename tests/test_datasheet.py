@@ -108,6 +108,44 @@ def test_garbled_liberty_fails(damage, tmp_path):
     assert not (tmp_path / "datasheet.rst").exists()
 
 
+def test_missing_drives_liberty_fails(tmp_path):
+    (tmp_path / f"mesoring_{CI_CORNERS[0]}.lib").write_text(OWN_LIBERTY.read_text())
+    path = tmp_path / f"mesoring_drives_{CI_CORNERS[0]}.lib"
+    with pytest.raises(LibertyError, match=f"^liberty: {re.escape(str(path))}: no such file$"):
+        generate("a run", tmp_path / "datasheet.rst", lib=tmp_path)
+    assert not (tmp_path / "datasheet.rst").exists()
+
+
+def own_pair(folder, drives_text):
+    """The committed central Liberty at the typical corner, with a drives file beside it."""
+    central = folder / f"mesoring_{CI_CORNERS[0]}.lib"
+    drives = folder / f"mesoring_drives_{CI_CORNERS[0]}.lib"
+    central.write_text(OWN_LIBERTY.read_text())
+    drives.write_text(drives_text)
+    return central, drives
+
+
+def renamed(text, keep=()):
+    """Liberty text with every cell not in keep renamed out of the own library."""
+    return re.sub(r"^(\s*cell \()(\w+)(\))", lambda match: match.group(0) if match.group(2) in keep
+                  else f"{match.group(1)}spare_{match.group(2)}{match.group(3)}", text, flags=re.M)
+
+
+def test_cell_in_both_own_liberty_files_fails(tmp_path):
+    central, drives = own_pair(tmp_path, renamed(OWN_LIBERTY.read_text(), keep=("inv_x1",)))
+    message = f"liberty: {drives}: cell inv_x1 is in {central} as well"
+    with pytest.raises(LibertyError, match=f"^{re.escape(message)}$"):
+        generate("a run", tmp_path / "datasheet.rst", lib=tmp_path)
+    assert not (tmp_path / "datasheet.rst").exists()
+
+
+def test_cell_in_neither_own_liberty_file_fails(tmp_path):
+    central, drives = own_pair(tmp_path, renamed(OWN_LIBERTY.read_text()))
+    message = f"liberty: {central}: no cell inv_x2 inv_x8 inv_x16 buf_x2 clkbuf_x4, nor does {drives}"
+    with pytest.raises(LibertyError, match=f"^{re.escape(message)}$"):
+        generate("a run", tmp_path / "datasheet.rst", lib=tmp_path)
+
+
 def test_command_line_says_one_line(tmp_path):
     environment = {**os.environ, "PDK": "ihp-sg13g2"}
     run = subprocess.run([sys.executable, "-m", "mesoring", "datasheet", "--run", "a run", "--lib", str(tmp_path),

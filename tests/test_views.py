@@ -126,6 +126,33 @@ def test_buffer_devices(designs):
     assert "MN1 X net1 VSS sub! sg13_lv_nmos w=11.84u l=0.13u ng=16" in text
 
 
+def test_second_buffer_devices(designs):
+    text = cdl.cdl(designs["buf_x2"])
+    assert "MN0 net1 A VSS sub! sg13_lv_nmos w=0.74u l=0.13u ng=1" in text
+    assert "MP1 X net1 VDD well sg13_lv_pmos w=2.24u l=0.13u ng=2" in text
+    text = cdl.cdl(designs["clkbuf_x4"])
+    assert "MP0 net1 A VDD well sg13_lv_pmos w=1.6u l=0.13u ng=1" in text
+    assert "MP1 X net1 VDD well sg13_lv_pmos w=6.4u l=0.13u ng=4" in text
+
+
+def gate_contacts(design):
+    """Centres of the contacts that land on poly."""
+    poly = design.canvas.merged("GatPoly.drawing")
+    contacts = design.canvas.merged("Cont.drawing")
+    return sorted((box.center().x, box.center().y) for box in
+                  (polygon.bbox() for polygon in contacts.interacting(poly).each()))
+
+
+@pytest.mark.parametrize("name, feeds", [("inv_x1", 1), ("inv_x2", 1), ("inv_x4", 1), ("inv_x8", 2), ("inv_x16", 3)])
+def test_long_straps_are_fed_every_eight_fingers(name, feeds, designs):
+    """From x8 up each poly strap is contacted on the A track and at every eighth source column."""
+    contacts = gate_contacts(designs[name])
+    assert len(contacts) == 2 * feeds
+    xs = sorted({x for x, _ in contacts})
+    assert xs[0] == T.pin_pitch
+    assert all(second - first <= 8 * T.finger_pitch + T.pin_pitch for first, second in zip(xs, xs[1:]))
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_no_gate_on_a_rail(name, designs):
     for mos in designs[name].devices:
@@ -151,7 +178,8 @@ def test_fill_has_solid_taps_and_no_device(designs):
 
 def test_widths():
     widths = {name: catalogue()[name]().width for name in CELLS}
-    assert widths == {"inv_x1": 1920, "inv_x4": 3360, "buf_x8": 7200, "clkbuf_x16": 12480,
+    assert widths == {"inv_x1": 1920, "inv_x2": 2400, "inv_x4": 3360, "inv_x8": 5280, "inv_x16": 9600,
+                      "buf_x2": 3360, "buf_x8": 7200, "clkbuf_x4": 4320, "clkbuf_x16": 12480,
                       "tiehi": 1920, "tielo": 1920, "fill": 480}
 
 
@@ -162,8 +190,14 @@ def test_sites_file_has_both_sites():
 
 
 def test_cell_lists_agree(root):
+    """The central cells and the second drives each have one list, in make and in their signoff file."""
     makefile = (root / "Makefile").read_text()
-    make_cells = re.search(r"^CELLS := (.+)$", makefile, re.M).group(1).split()
-    with (root / "signoff" / "mesoring.toml").open("rb") as handle:
-        signoff_cells = tomllib.load(handle)["library"]["cells"]
-    assert sorted(make_cells) == sorted(signoff_cells) == CELLS
+    every = []
+    for variable, config in (("CENTRAL", "mesoring"), ("DRIVES", "drives")):
+        make_cells = re.search(rf"^{variable} := (.+)$", makefile, re.M).group(1).split()
+        with (root / "signoff" / f"{config}.toml").open("rb") as handle:
+            signoff_cells = tomllib.load(handle)["library"]["cells"]
+        assert sorted(make_cells) == sorted(signoff_cells), variable
+        every += make_cells
+    assert sorted(every) == CELLS
+    assert re.search(r"^CELLS := \$\(CENTRAL\) \$\(DRIVES\)$", makefile, re.M)

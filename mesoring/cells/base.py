@@ -90,15 +90,19 @@ def start(name, sites, solid=False):
     return design
 
 
-def signal_pin(design, name, direction, x, pad_x0, pad_x1):
-    """A Metal2 pin on track x with its Via1 on the via row and a Metal1 landing pad."""
+def signal_pin(design, name, direction, x, pad_x0, pad_x1, y=None, landing=True):
+    """A Metal2 pin on track x with its Via1 on the via row (or at y) and a Metal1 landing pad.
+
+    Without landing, only the Metal2 is drawn, for a pin on a Metal2 bar that has its own vias.
+    """
     canvas = design.canvas
-    y = T.via_row
+    y = T.via_row if y is None else y
     half_via = rule("V1.a") // 2
     pad_y = half_via + rule("V1.c1")
-    canvas.box("Metal1.drawing", min(pad_x0, x - half_via - rule("V1.c")), y - pad_y,
-               max(pad_x1, x + half_via + rule("V1.c")), y + pad_y)
-    canvas.box("Via1.drawing", x - half_via, y - half_via, x + half_via, y + half_via)
+    if landing:
+        canvas.box("Metal1.drawing", min(pad_x0, x - half_via - rule("V1.c")), y - pad_y,
+                   max(pad_x1, x + half_via + rule("V1.c")), y + pad_y)
+        canvas.box("Via1.drawing", x - half_via, y - half_via, x + half_via, y + half_via)
     half_pin = T.pin_width // 2
     box = (x - half_pin, y - T.pin_length // 2, x + half_pin, y + T.pin_length // 2)
     canvas.box("Metal2.drawing", *box)
@@ -113,17 +117,17 @@ def sites_for(length):
     return -(-need // T.site_width)
 
 
-def metal1_obstruction(design):
-    """Every Metal1 shape that is not a rail pin, as rectangles."""
-    metal = design.canvas.merged("Metal1.drawing")
+def obstruction(design, layer="Metal1"):
+    """Every shape of a metal layer that is not a pin, as rectangles."""
+    metal = design.canvas.merged(f"{layer}.drawing")
     for pin in design.pins:
-        if pin.layer == "Metal1":
+        if pin.layer == layer:
             for box in pin.boxes:
                 metal -= db.Region(db.Box(*box))
     boxes = []
     for polygon in metal.merged().decompose_trapezoids_to_region().each():
         if not polygon.is_box():
-            raise ValueError(f"{design.name}: Metal1 is not rectilinear near {polygon.bbox()}")
+            raise ValueError(f"{design.name}: {layer} is not rectilinear near {polygon.bbox()}")
         box = polygon.bbox()
         boxes.append((box.left, box.bottom, box.right, box.top))
     return boxes

@@ -4,7 +4,9 @@ from .inverter import centred, draw_stage, output_pin, row_length
 
 # name: (first-stage fingers, second-stage fingers, PMOS finger width in nm)
 BUFFERS = {
+    "buf_x2": (1, 2, T.pmos_width),
     "buf_x8": (3, 8, T.pmos_width),
+    "clkbuf_x4": (1, 4, 1600),
     "clkbuf_x16": (5, 16, 1600),
 }
 

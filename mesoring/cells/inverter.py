@@ -4,7 +4,8 @@ from ..layout.mos import FingerRow, contact_centres, draw_column, draw_gate_stra
 from ..template import T, rule
 from .base import Mos, signal_pin, sites_for, start
 
-DRIVES = (1, 4)
+DRIVES = (1, 2, 4, 8, 16)
+FEED = 8  # fingers between gate feeds of a long stage
 
 
 @dataclass
@@ -26,7 +27,7 @@ def pin_track(design, low, high, centre):
     tracks = [x for x in range(T.pin_pitch, design.width, T.pin_pitch) if low <= x - reach and x + reach <= high]
     if not tracks:
         raise ValueError(f"{design.name}: no Metal2 track between {low} and {high}")
-    return min(tracks, key=lambda x: (abs(x - centre), x))
+    return min(tracks, key=lambda x: (abs(x - centre), -x))
 
 
 def centred(design, length):
@@ -52,8 +53,12 @@ class Pair:
     p_high: int
 
 
-def draw_pair(design, x0, fingers, pmos_width=T.pmos_width):
-    """Diffusions and gates of N fingers from x0, joined by a poly strap inside each ring and in Metal1 across."""
+def draw_pair(design, x0, fingers, pmos_width=T.pmos_width, contacts=None):
+    """Diffusions and gates of N fingers from x0, joined by a poly strap inside each ring and in Metal1 across.
+
+    The straps are contacted at each x of contacts, by default once above column 0, and every contact
+    gets its own Metal1 column across the middle bars.
+    """
     canvas = design.canvas
     nmos = FingerRow(x0, fingers, T.nmos_bottom, T.nmos_width)
     pmos = FingerRow(x0, fingers, T.pmos_bottom, pmos_width)
@@ -68,11 +73,12 @@ def draw_pair(design, x0, fingers, pmos_width=T.pmos_width):
     pmos_gate_y = T.pmos_gate_contact + half
     draw_row(canvas, nmos, nmos_gate_y)
     draw_row(canvas, pmos, pmos_gate_y)
-    gate_x = draw_gate_strap(canvas, nmos, nmos_gate_y)
-    draw_gate_strap(canvas, pmos, pmos_gate_y)
+    gate_x = draw_gate_strap(canvas, nmos, nmos_gate_y, contacts)
+    draw_gate_strap(canvas, pmos, pmos_gate_y, contacts)
     gate_bottom = nmos_gate_y - half - endcap
     gate_top = pmos_gate_y + half + endcap
-    canvas.box("Metal1.drawing", gate_x - half, gate_bottom, gate_x + half, gate_top)
+    for x in contacts or [gate_x]:
+        canvas.box("Metal1.drawing", x - half, gate_bottom, x + half, gate_top)
 
     # CONTACT ROWS OF THE COLUMNS
     enclosure = rule("Cnt.c")
@@ -91,18 +97,37 @@ def draw_sources(design, pair, x):
     draw_column(design.canvas, x, pair.p_contacts, pair.p_low, T.height)
 
 
-def draw_stage(design, x0, fingers, pmos_width=T.pmos_width):
+def draw_stage(design, x0, fingers, pmos_width=T.pmos_width, contacts=None, drain_track=None):
     """An inverting stage of N fingers of the inv_1 pair, each drain column running from NMOS to PMOS."""
-    pair = draw_pair(design, x0, fingers, pmos_width)
+    pair = draw_pair(design, x0, fingers, pmos_width, contacts)
     drains = []
     for k in range(fingers + 1):
         x = pair.nmos.column(k)
         if k % 2 == 0:
             draw_sources(design, pair, x)
+        elif drain_track:
+            draw_column(design.canvas, x, pair.n_contacts, pair.n_low, pair.n_high)
+            draw_column(design.canvas, x, pair.p_contacts, pair.p_low, pair.p_high)
+            drains.append(x)
         else:
             draw_column(design.canvas, x, pair.n_contacts + pair.p_contacts, pair.n_low, pair.p_high)
             drains.append(x)
+    if drain_track:
+        if len(drains) != 1:
+            raise ValueError(f"{design.name}: only a single drain column can step over to a track")
+        step_drain(design, pair, drains[0], drain_track)
     return Stage(pair.gate_x, drains, pair.nmos.x1)
+
+
+def step_drain(design, pair, drain, track):
+    """The drain column's middle on another track: across from the NMOS top, up, and back to the PMOS."""
+    canvas = design.canvas
+    half = rule("Cnt.a") // 2
+    width = rule("M1.a")
+    left, right = min(drain, track) - half, max(drain, track) + half
+    canvas.box("Metal1.drawing", left, pair.n_high - width, right, pair.n_high)
+    canvas.box("Metal1.drawing", track - half, pair.n_high - width, track + half, pair.p_low + width)
+    canvas.box("Metal1.drawing", left, pair.p_low, right, pair.p_low + width)
 
 
 def output_pin(design, name, stage):
@@ -115,17 +140,78 @@ def output_pin(design, name, stage):
     signal_pin(design, name, "OUTPUT", x, low, high)
 
 
+def via(design, x, y):
+    """Via1 with its Metal1 and Metal2 enclosures."""
+    half = rule("V1.a") // 2
+    canvas = design.canvas
+    canvas.box("Via1.drawing", x - half, y - half, x + half, y + half)
+    canvas.box("Metal1.drawing", x - half - rule("V1.c"), y - half - rule("V1.c1"),
+               x + half + rule("V1.c"), y + half + rule("V1.c1"))
+    canvas.box("Metal2.drawing", x - half - rule("M2.c1"), y - half - rule("Mn.c"),
+               x + half + rule("M2.c1"), y + half + rule("Mn.c"))
+
+
+def metal2_bar(design, xs, y):
+    """A Metal2 bar along y through a Via1 at each x."""
+    for x in xs:
+        via(design, x, y)
+    half = rule("V1.a") // 2
+    design.canvas.box("Metal2.drawing", xs[0] - half - rule("M2.c1"), y - rule("Mn.a") // 2,
+                      xs[-1] + half + rule("M2.c1"), y + rule("Mn.a") // 2)
+
+
+def long_inverter(design, x0, drive):
+    """A stage whose straps are fed every FEED fingers, the feeds joined in Metal2 along the via row.
+
+    The output's drain columns then cannot be joined on the via row, so they meet in Metal2 below it,
+    on a bar over the NMOS drains that carries the Y pin.
+    """
+    row = FingerRow(x0, drive, T.nmos_bottom, T.nmos_width)
+    feeds = [row.column(k) for k in range(FEED, drive + 1, FEED)]
+    stage = draw_stage(design, x0, drive, contacts=[T.pin_pitch] + feeds)
+
+    # INPUT: PIN ON THE FIRST TRACK, FEEDS ON THE VIA ROW
+    signal_pin(design, "A", "INPUT", T.pin_pitch, T.pin_pitch, T.pin_pitch)
+    metal2_bar(design, [T.pin_pitch] + feeds, T.via_row)
+
+    # OUTPUT: EVERY DRAIN ON A BAR ONE PIN LENGTH BELOW THE VIA ROW
+    y = T.via_row - T.pin_length
+    metal2_bar(design, stage.drains, y)
+    centre = (stage.drains[0] + stage.drains[-1]) // 2
+    tracks = range(-(-stage.drains[0] // T.pin_pitch) * T.pin_pitch, stage.drains[-1] + 1, T.pin_pitch)
+    if not tracks:
+        raise ValueError(f"{design.name}: no Metal2 track over the drains")
+    track = min(tracks, key=lambda x: (abs(x - centre), -x))
+    signal_pin(design, "Y", "OUTPUT", track, track, track, y, landing=False)
+
+
+def lean_inverter(design, x0, drive):
+    """Gate contacts and their Metal1 column on the A track, as far from the drains as the ring allows.
+
+    With one finger the drain column also steps over to the Y track between the NMOS and the PMOS, so
+    that the input and output columns that cross the middle bars face each other across three tracks.
+    """
+    if drive > 1:
+        stage = draw_stage(design, x0, drive, contacts=[T.pin_pitch])
+        output_pin(design, "Y", stage)
+    else:
+        drain = FingerRow(x0, drive, T.nmos_bottom, T.nmos_width).column(1)
+        track = -(-drain // T.pin_pitch) * T.pin_pitch
+        draw_stage(design, x0, drive, contacts=[T.pin_pitch], drain_track=track)
+        signal_pin(design, "Y", "OUTPUT", track, track, track)
+    signal_pin(design, "A", "INPUT", T.pin_pitch, T.pin_pitch, T.pin_pitch)
+
+
 def inverter(drive):
     """inv_xN: N fingers of the kit's inv_1 pair."""
     name = f"inv_x{drive}"
     length = row_length(drive)
     design = start(name, sites_for(length))
-    stage = draw_stage(design, centred(design, length), drive)
-
-    # PINS: A ON THE FIRST TRACK, Y ON THE TRACK NEAREST THE DRAIN BAR
-    half = rule("Cnt.a") // 2
-    signal_pin(design, "A", "INPUT", T.pin_pitch, stage.gate_x + half, stage.gate_x + half)
-    output_pin(design, "Y", stage)
+    x0 = centred(design, length)
+    if drive >= FEED:
+        long_inverter(design, x0, drive)
+    else:
+        lean_inverter(design, x0, drive)
 
     design.devices = [
         Mos("MN0", "Y", "A", "VSS", "sub!", "sg13_lv_nmos", T.nmos_width * drive, drive, T.gate_length),

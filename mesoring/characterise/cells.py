@@ -22,9 +22,10 @@ def _cells(*cells):
 
 
 OWN = _cells(
-    Cell("inv_x1", ("A",), {"Y": "!A"}, 1),
-    Cell("inv_x4", ("A",), {"Y": "!A"}, 4),
+    *(Cell(f"inv_x{drive}", ("A",), {"Y": "!A"}, drive) for drive in (1, 2, 4, 8, 16)),
+    Cell("buf_x2", ("A",), {"X": "A"}, 2),
     Cell("buf_x8", ("A",), {"X": "A"}, 8),
+    Cell("clkbuf_x4", ("A",), {"X": "A"}, 4),
     Cell("clkbuf_x16", ("A",), {"X": "A"}, 16),
     Cell("tiehi", (), {"L_HI": "1"}, kind="tie"),
     Cell("tielo", (), {"L_LO": "0"}, kind="tie"),

@@ -7,7 +7,7 @@ from ..characterise.cells import OWN
 from ..characterise.corners import CI_CORNERS, KIT_LIBERTY, corner as find_corner
 from ..liberty import LibertyError
 from . import document, figures
-from .figures import KIT, PAIRS, TWIN, Absent, check_area
+from .figures import KIT, OWN_FILES, OWN_PREFIXES, PAIRS, TWIN, Absent, check_area
 from .sources import DatasheetError, check_corner, check_gds, lef_area, read_liberty, shown
 
 DEFAULTS = {"lib": Path("build/views/lib"), "lef": Path("build/views/lef"), "gds": Path("build/gds")}
@@ -29,26 +29,40 @@ def kit_liberty(corner_name):
     return kit.stdcell_dir() / "lib" / KIT_LIBERTY[corner_name]
 
 
-def own_liberty(folder, corner_name):
-    return Path(folder) / f"mesoring_{corner_name}.lib"
+def own_liberty(folder, corner_name, source):
+    return Path(folder) / f"{OWN_PREFIXES[source]}_{corner_name}.lib"
 
 
 def twin_liberty(folder, corner_name):
     return Path(folder) / f"kit_twins_{corner_name}.lib"
 
 
+def own_homes(sources):
+    """The own Liberty file that holds each own cell. A cell in neither file or in both stops the datasheet."""
+    first, second = (sources[source] for source in OWN_FILES)
+    both = [name for name in OWN if name in first["cells"] and name in second["cells"]]
+    if both:
+        cells = f"cell {both[0]} is" if len(both) == 1 else f"cells {' '.join(both)} are"
+        raise LibertyError(f"liberty: {second['path']}: {cells} in {first['path']} as well")
+    missing = [name for name in OWN if name not in first["cells"] and name not in second["cells"]]
+    if missing:
+        raise LibertyError(f"liberty: {first['path']}: no cell {' '.join(missing)}, nor does {second['path']}")
+    return {name: first if name in first["cells"] else second for name in OWN}
+
+
 def read_sources(lib, lef, gds):
     """Every file the datasheet needs, checked, with the kit's large Liberty files read last."""
     corners = [find_corner(name) for name in CI_CORNERS]
     libraries = {corner.name: {} for corner in corners}
+    homes = {}
     for corner in corners:
-        for source, path in (("own", own_liberty(lib, corner.name)), (TWIN, twin_liberty(lib, corner.name))):
-            libraries[corner.name][source] = read_liberty(path)
-            check_corner(libraries[corner.name][source], corner)
-            if source == "own":
-                missing = [name for name in OWN if name not in libraries[corner.name]["own"]["cells"]]
-                if missing:
-                    raise LibertyError(f"liberty: {path}: no cell {' '.join(missing)}")
+        sources = libraries[corner.name]
+        for source in OWN_FILES:
+            sources[source] = read_liberty(own_liberty(lib, corner.name, source))
+            check_corner(sources[source], corner)
+        homes[corner.name] = own_homes(sources)
+        sources[TWIN] = read_liberty(twin_liberty(lib, corner.name))
+        check_corner(sources[TWIN], corner)
 
     # Areas and layouts
     areas, layouts = {}, {}
@@ -61,10 +75,10 @@ def read_sources(lib, lef, gds):
         libraries[corner.name][KIT] = read_liberty(kit_liberty(corner.name))
         check_corner(libraries[corner.name][KIT], corner, temperature=False)
         for name in OWN:
-            check_area(libraries[corner.name]["own"], name, areas[name], shown(Path(lef) / f"{name}.lef"))
+            check_area(homes[corner.name][name], name, areas[name], shown(Path(lef) / f"{name}.lef"))
             for source in (KIT, TWIN):
                 check_area(libraries[corner.name][source], PAIRS[name], areas[PAIRS[name]], shown(kit_lef()))
-    return corners, libraries, areas, layouts
+    return corners, libraries, homes, areas, layouts
 
 
 def convention(corner, libraries):
@@ -93,7 +107,7 @@ def convention(corner, libraries):
 def compute(run, out, lib, lef, gds):
     """The whole datasheet, text and pictures, in memory. Nothing is written."""
     folders = {"lib": lib, "lef": lef, "gds": gds}
-    corners, libraries, areas, layouts = read_sources(lib, lef, gds)
+    corners, libraries, homes, areas, layouts = read_sources(lib, lef, gds)
     typical = corners[0]
     picture_folder = Path(out).stem
     report = {
@@ -109,19 +123,20 @@ def compute(run, out, lib, lef, gds):
         "read": {},
     }
     report["files"] = [(shown(libraries[corner.name][source]["path"]), libraries[corner.name][source])
-                       for source in ("own", TWIN, KIT) for corner in corners]
+                       for source in (*OWN_FILES, TWIN, KIT) for corner in corners]
 
     # Figures
     for name in OWN:
         report["tables"][name], report["read"][name] = {}, {}
         for corner in corners:
-            sources = libraries[corner.name]
-            own = figures.measure(sources["own"], name, name, areas[name])
-            states = figures.own_states(sources["own"], name)
+            sources, home = libraries[corner.name], homes[corner.name][name]
+            own = figures.measure(home, name, name, areas[name])
+            states = figures.own_states(home, name)
             references = {source: figures.measure(sources[source], PAIRS[name], name, areas[PAIRS[name]], states)
                           for source in (KIT, TWIN)}
             report["tables"][name][corner.name] = figures.rows(own, references)
-            report["read"][name][corner.name] = [*(shown(sources[source]["path"]) for source in ("own", KIT, TWIN)),
+            report["read"][name][corner.name] = [shown(home["path"]),
+                                                 *(shown(sources[source]["path"]) for source in (KIT, TWIN)),
                                                  shown(Path(lef) / f"{name}.lef"), shown(kit_lef())]
     report["brackets"] = {name: figures.load_bracket(libraries[typical.name][KIT], PAIRS[name], name)
                           for name, spec in OWN.items() if spec.kind == "logic"}
@@ -139,7 +154,7 @@ def compute(run, out, lib, lef, gds):
         if spec.kind != "logic":
             continue
         curves, missing = {}, []
-        for source, library, cell in (("own", libraries[typical.name]["own"], name),
+        for source, library, cell in (("own", homes[typical.name][name], name),
                                       (TWIN, libraries[typical.name][TWIN], PAIRS[name]),
                                       (KIT, libraries[typical.name][KIT], PAIRS[name])):
             found = figures.delay_curves(library, cell, name)

@@ -5,7 +5,7 @@ import textwrap
 from ..characterise import grid
 from ..characterise.cells import OWN
 from . import figures
-from .figures import AREA_SLACK, KIT, REFERENCES, TWIN, Absent, ratio
+from .figures import AREA_SLACK, KIT, OWN_FILES, OWN_PREFIXES, REFERENCES, TWIN, Absent, ratio
 
 WIDTH = 110
 BALANCE = 0.1  # largest share of a cycle by which the kit's rise and fall energies may differ to be called even
@@ -116,7 +116,10 @@ def header(report):
 def design(report):
     slew = grid.SLEWS[grid.STATED_SLEW] * 1000
     return [
-        *paragraph("Each own cell is set beside the kit cell of equal drive at the three CI corners. The kit cell "
+        *paragraph("Each own cell is set beside the kit cell of equal drive at the three CI corners. Our cells are "
+                   f"read from two Liberty files a corner, ``{OWN_PREFIXES['central']}_CORNER.lib`` for the central "
+                   f"cells and ``{OWN_PREFIXES['drives']}_CORNER.lib`` for the second drives, and every cell must "
+                   "be in one of them and not in both. The kit cell "
                    "is given from two sources, the kit's own Liberty and our twin run, in which the kit cell's "
                    "extracted layout is characterised by the same code and on the same grid as our cells. The "
                    "twin run separates the cost of the rings from the difference between the kit's "
@@ -152,8 +155,9 @@ def corner_table(report):
     rows = []
     for corner in report["corners"]:
         sources = report["libraries"][corner.name]
+        own = sorted({sources[source]["temperature"] for source in OWN_FILES})
         rows.append([corner.name, f"{corner.vdd:.2f} V", f"{corner.temp:g} C",
-                     f"{sources['own']['temperature']:g} C", f"{sources[TWIN]['temperature']:g} C",
+                     " / ".join(f"{temperature:g} C" for temperature in own), f"{sources[TWIN]['temperature']:g} C",
                      f"{sources[KIT]['temperature']:g} C", f"``{report['kit_names'][corner.name]}``"])
     lines = list_table(["corner", "VDD", "corner temperature", "own Liberty", "twin run", "kit Liberty",
                         "kit file"], rows)

@@ -8,8 +8,13 @@ from ..liberty import LibertyError, interpolate
 # own cell -> kit cell of equal drive
 PAIRS = {
     "inv_x1": "sg13g2_inv_1",
+    "inv_x2": "sg13g2_inv_2",
     "inv_x4": "sg13g2_inv_4",
+    "inv_x8": "sg13g2_inv_8",
+    "inv_x16": "sg13g2_inv_16",
+    "buf_x2": "sg13g2_buf_2",
     "buf_x8": "sg13g2_buf_8",
+    "clkbuf_x4": "sg13g2_buf_4",
     "clkbuf_x16": "sg13g2_buf_16",
     "tiehi": "sg13g2_tiehi",
     "tielo": "sg13g2_tielo",
@@ -19,6 +24,8 @@ PAIRS = {
 KIT = "kit Liberty"
 TWIN = "twin run"
 REFERENCES = (KIT, TWIN)
+OWN_PREFIXES = {"central": "mesoring", "drives": "mesoring_drives"}  # own source -> Liberty file prefix
+OWN_FILES = tuple(OWN_PREFIXES)
 
 STATED_SLEW = grid.SLEWS[grid.STATED_SLEW] * 1e-9  # s
 AREA_SLACK = 5e-4  # um2, the rounding of a Liberty area

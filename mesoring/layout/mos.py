@@ -57,14 +57,17 @@ def draw_row(canvas, row, gate_reach):
             canvas.box("GatPoly.drawing", left, gate_reach, right, row.top + endcap)
 
 
-def draw_gate_strap(canvas, row, contact_y):
-    """Poly strap joining every gate, contacted once above column 0."""
+def draw_gate_strap(canvas, row, contact_y, contacts=None):
+    """Poly strap joining every gate, contacted at each x of contacts (default: once above column 0)."""
     half = rule("Cnt.a") // 2
     pad = half + rule("Cnt.d")
-    x = row.column(0)
-    canvas.box("GatPoly.drawing", x - pad, contact_y - pad, row.gate(row.fingers - 1)[1], contact_y + pad)
-    contact(canvas, x, contact_y)
-    return x
+    contacts = contacts or [row.column(0)]
+    left = min(contacts[0] - pad, row.gate(0)[0])
+    right = max(contacts[-1] + pad, row.gate(row.fingers - 1)[1])
+    canvas.box("GatPoly.drawing", left, contact_y - pad, right, contact_y + pad)
+    for x in contacts:
+        contact(canvas, x, contact_y)
+    return contacts[0]
 
 
 def draw_column(canvas, x, centres, low, high):

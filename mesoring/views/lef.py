@@ -1,4 +1,4 @@
-from ..cells.base import metal1_obstruction
+from ..cells.base import obstruction
 from ..template import T
 
 SITE = "MesoSite"
@@ -34,7 +34,11 @@ def lef(design):
         lines += ["    PORT", f"      LAYER {pin.layer} ;"]
         lines += [f"        {rect(box)}" for box in pin.boxes]
         lines += ["    END", f"  END {pin.name}"]
-    lines += ["  OBS", "    LAYER Metal1 ;"]
-    lines += [f"      {rect(box)}" for box in metal1_obstruction(design)]
+    lines.append("  OBS")
+    for layer in ("Metal1", "Metal2"):
+        boxes = obstruction(design, layer)
+        if boxes or layer == "Metal1":
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      {rect(box)}" for box in boxes]
     lines += ["  END", f"END {design.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

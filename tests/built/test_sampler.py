@@ -1,48 +1,15 @@
-import re
-import subprocess
 import tomllib
 
 import pytest
 
-FINAL = "build/sampler/results/ihp-sg13g2/sampler/base/6_final.odb"
+from blocks import netlist_instances, read_block
 
-DUMP = """
-read_db {odb}
-set block [ord::get_db_block]
-foreach row [$block getRows] {{ puts "row [$row getName] [[$row getSite] getName]" }}
-foreach inst [$block getInsts] {{
-  set open {{}}
-  foreach iterm [$inst getITerms] {{
-    if {{[$iterm getNet] eq "NULL"}} {{ lappend open [[$iterm getMTerm] getName] }}
-  }}
-  puts "inst [$inst getName] [[$inst getMaster] getName] {{$open}}"
-}}
-"""
+FINAL = "build/sampler/results/ihp-sg13g2/sampler/base/6_final.odb"
 
 
 @pytest.fixture(scope="module")
 def final(root, tmp_path_factory):
-    odb = root / FINAL
-    assert odb.is_file(), f"{FINAL} is missing; make PDK=ihp-sg13g2 sampler writes it"
-    script = tmp_path_factory.mktemp("sampler") / "dump.tcl"
-    script.write_text(DUMP.format(odb=odb))
-    run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stderr[-2000:]
-    rows, insts = {}, {}
-    for line in run.stdout.splitlines():
-        words = line.split(maxsplit=3)
-        if words[:1] == ["row"]:
-            rows[words[1]] = words[2]
-        elif words[:1] == ["inst"]:
-            insts[words[1]] = (words[2], words[3].strip("{}").split())
-    assert insts, f"no instance read from {FINAL}:\n{run.stdout[-2000:]}"
-    return rows, insts
-
-
-def netlist_instances(text):
-    return dict((name, master) for master, name in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(", text, re.M)
-                if master != "module")
+    return read_block(root, FINAL, tmp_path_factory.mktemp("sampler"), "sampler")
 
 
 def test_masters_are_the_row_cells(root, final):

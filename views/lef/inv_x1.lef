@@ -50,12 +50,16 @@ MACRO inv_x1
       RECT -0.08 0.22 0.08 1.49 ;
       RECT 1.92 -0.22 2 0.22 ;
       RECT 1.84 0.22 2 1.49 ;
-      RECT 0.625 1.31 0.785 1.905 ;
-      RECT 0.375 1.905 0.785 2.195 ;
-      RECT 0.625 2.195 0.785 2.79 ;
-      RECT 1.135 0.5 1.295 1.905 ;
-      RECT 1.135 1.905 1.545 2.195 ;
-      RECT 1.135 2.195 1.295 3.91 ;
+      RECT 0.4 1.31 0.56 1.905 ;
+      RECT 0.375 1.905 0.585 2.195 ;
+      RECT 0.4 2.195 0.56 2.79 ;
+      RECT 1.135 0.5 1.295 0.94 ;
+      RECT 1.135 0.94 1.52 1.1 ;
+      RECT 1.36 1.1 1.52 1.905 ;
+      RECT 1.335 1.905 1.545 2.195 ;
+      RECT 1.36 2.195 1.52 2.97 ;
+      RECT 1.135 2.97 1.52 3.13 ;
+      RECT 1.135 3.13 1.295 3.91 ;
       RECT 0.625 2.97 0.785 4.82 ;
       RECT -0.08 2.53 0.08 4.82 ;
       RECT -0.08 4.82 0 5.26 ;

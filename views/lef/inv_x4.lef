@@ -14,7 +14,7 @@ MACRO inv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.34 1.525 1.54 2.575 ;
+        RECT 1.82 1.525 2.02 2.575 ;
     END
   END Y
   PIN A
@@ -52,9 +52,9 @@ MACRO inv_x4
       RECT -0.08 0.22 0.08 1.49 ;
       RECT 3.36 -0.22 3.44 0.22 ;
       RECT 3.28 0.22 3.44 1.49 ;
-      RECT 0.58 1.31 0.74 1.905 ;
-      RECT 0.375 1.905 0.74 2.195 ;
-      RECT 0.58 2.195 0.74 2.79 ;
+      RECT 0.4 1.31 0.56 1.905 ;
+      RECT 0.375 1.905 0.585 2.195 ;
+      RECT 0.4 2.195 0.56 2.79 ;
       RECT 1.09 0.5 1.25 1.905 ;
       RECT 2.11 0.5 2.27 1.905 ;
       RECT 1.09 1.905 2.27 2.195 ;

@@ -105,56 +105,56 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.0153873, 0.0218061, 0.0298883, 0.0457906, 0.0772391, 0.139781, 0.265166, 0.538006", \
-            "0.0208255, 0.0300024, 0.0384236, 0.0543457, 0.0859397, 0.148679, 0.273805, 0.546038", \
-            "0.0289223, 0.043625, 0.0572263, 0.0771507, 0.108946, 0.17188, 0.297317, 0.568296", \
-            "0.0354709, 0.0550809, 0.0736537, 0.101243, 0.140398, 0.203518, 0.329196, 0.600807", \
-            "0.0434954, 0.0697986, 0.0951737, 0.133712, 0.18941, 0.267038, 0.392997, 0.664838", \
-            "0.0520638, 0.087475, 0.121934, 0.175115, 0.253898, 0.365943, 0.52052, 0.792932", \
-            "0.0589939, 0.106404, 0.153022, 0.225593, 0.334732, 0.494034, 0.718768, 1.04857", \
-            "0.059604, 0.122284, 0.184892, 0.283231, 0.43255, 0.653881, 0.97446, 1.45574" \
+            "0.0151288, 0.0215482, 0.0296109, 0.0454947, 0.0769267, 0.139461, 0.264842, 0.537671", \
+            "0.0205386, 0.0297354, 0.0381664, 0.054069, 0.0856439, 0.148371, 0.273478, 0.545708", \
+            "0.028584, 0.0433203, 0.0569439, 0.07689, 0.108676, 0.171591, 0.297012, 0.567971", \
+            "0.0351076, 0.0547521, 0.0733418, 0.100959, 0.140136, 0.20325, 0.3289, 0.600493", \
+            "0.0430768, 0.0694395, 0.0948419, 0.133404, 0.18913, 0.266775, 0.392721, 0.664543", \
+            "0.0515896, 0.0870748, 0.121568, 0.17478, 0.253587, 0.365663, 0.520261, 0.792657", \
+            "0.0584396, 0.105939, 0.152609, 0.225226, 0.334396, 0.493726, 0.718488, 1.0483", \
+            "0.0589451, 0.121738, 0.184411, 0.282813, 0.432171, 0.653546, 0.974148, 1.45547" \
           );
         }
         rise_transition (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00954565, 0.0171743, 0.0284756, 0.0515517, 0.0976562, 0.189883, 0.374501, 0.774093", \
-            "0.0150517, 0.0212598, 0.0303213, 0.0515985, 0.0976864, 0.189855, 0.374468, 0.774273", \
-            "0.0249163, 0.0348075, 0.0439429, 0.0600782, 0.0996395, 0.189975, 0.374511, 0.774016", \
-            "0.0350892, 0.0485415, 0.0610898, 0.0796938, 0.112466, 0.192856, 0.374522, 0.774074", \
-            "0.0515206, 0.0700479, 0.0875319, 0.1137, 0.151285, 0.217523, 0.379021, 0.774327", \
-            "0.0784984, 0.104067, 0.128447, 0.165412, 0.218995, 0.294799, 0.427559, 0.781182", \
-            "0.124659, 0.159384, 0.193216, 0.244714, 0.320911, 0.429581, 0.581503, 0.872425", \
-            "0.206812, 0.252937, 0.299025, 0.370502, 0.477141, 0.631646, 0.850737, 1.17663" \
+            "0.00960214, 0.0171435, 0.0284317, 0.0514927, 0.0976062, 0.189838, 0.374443, 0.774023", \
+            "0.0150251, 0.0212642, 0.0303264, 0.0515753, 0.0976285, 0.18981, 0.374417, 0.77421", \
+            "0.0248463, 0.0347712, 0.0439286, 0.0600648, 0.0996218, 0.189916, 0.37445, 0.773945", \
+            "0.0350012, 0.0484801, 0.0610629, 0.0796992, 0.112462, 0.19283, 0.374465, 0.774006", \
+            "0.0513828, 0.0699609, 0.08747, 0.113683, 0.151261, 0.217528, 0.378966, 0.774262", \
+            "0.0783062, 0.103915, 0.128335, 0.165341, 0.21898, 0.294783, 0.427546, 0.781149", \
+            "0.12438, 0.159225, 0.19308, 0.244614, 0.320848, 0.429561, 0.581514, 0.87244", \
+            "0.206531, 0.252686, 0.298828, 0.370374, 0.477038, 0.631592, 0.850713, 1.17663" \
           );
         }
         cell_fall (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.0147483, 0.0202895, 0.0270537, 0.0403372, 0.0665855, 0.11884, 0.223704, 0.452129", \
-            "0.0205207, 0.0286949, 0.0360945, 0.0494226, 0.0758287, 0.128321, 0.232836, 0.460496", \
-            "0.0297881, 0.0431519, 0.0553761, 0.0731486, 0.100174, 0.152828, 0.257756, 0.484173", \
-            "0.0380485, 0.0561725, 0.0730533, 0.0978907, 0.132856, 0.186292, 0.29136, 0.51849", \
-            "0.0494326, 0.0742183, 0.0977228, 0.132862, 0.183046, 0.252396, 0.358659, 0.586077", \
-            "0.0646884, 0.0985979, 0.131125, 0.180551, 0.252546, 0.35354, 0.491724, 0.721294", \
-            "0.084863, 0.130773, 0.175481, 0.24424, 0.345962, 0.491693, 0.694311, 0.988963", \
-            "0.111949, 0.173138, 0.233805, 0.328331, 0.470089, 0.6767, 0.970076, 1.404" \
+            "0.0145139, 0.020069, 0.0268109, 0.0400764, 0.0663103, 0.118559, 0.22342, 0.451842", \
+            "0.020261, 0.0284606, 0.0358723, 0.049179, 0.075567, 0.128049, 0.232558, 0.460218", \
+            "0.0294881, 0.0428798, 0.0551292, 0.0729161, 0.0999361, 0.152572, 0.257486, 0.483896", \
+            "0.0377128, 0.0558773, 0.0727777, 0.0976425, 0.132621, 0.186055, 0.291106, 0.51822", \
+            "0.0490434, 0.0738846, 0.0974245, 0.132585, 0.182793, 0.252161, 0.358422, 0.585815", \
+            "0.0642275, 0.0982229, 0.130779, 0.180248, 0.252266, 0.353289, 0.491495, 0.721051", \
+            "0.0843066, 0.130318, 0.175087, 0.243892, 0.345657, 0.491416, 0.694059, 0.988732", \
+            "0.111273, 0.172613, 0.233343, 0.327928, 0.469736, 0.676394, 0.969794, 1.40375" \
           );
         }
         fall_transition (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00794626, 0.0137863, 0.0226777, 0.0409923, 0.0776377, 0.150794, 0.297548, 0.615067", \
-            "0.0128831, 0.017853, 0.024757, 0.0412194, 0.0776228, 0.150877, 0.297502, 0.615214", \
-            "0.022325, 0.0304266, 0.0378357, 0.0500487, 0.0801661, 0.150843, 0.29755, 0.614782", \
-            "0.0323609, 0.0435829, 0.0538259, 0.0688713, 0.0937674, 0.154961, 0.297494, 0.614814", \
-            "0.0488785, 0.0647088, 0.0792685, 0.100743, 0.131289, 0.180794, 0.304647, 0.615281", \
-            "0.076279, 0.098945, 0.119762, 0.150542, 0.194592, 0.256194, 0.355643, 0.626183", \
-            "0.123124, 0.155094, 0.18509, 0.229408, 0.292946, 0.382258, 0.505736, 0.723726", \
-            "0.206782, 0.250349, 0.292826, 0.35668, 0.448591, 0.577872, 0.757359, 1.02228" \
+            "0.00795585, 0.013782, 0.0226346, 0.0409525, 0.0775865, 0.15073, 0.297502, 0.61503", \
+            "0.012905, 0.0179088, 0.0247788, 0.0412075, 0.0775682, 0.150818, 0.297461, 0.615169", \
+            "0.022318, 0.0304426, 0.0378349, 0.0500761, 0.0801911, 0.150809, 0.297502, 0.614748", \
+            "0.0323125, 0.0435775, 0.0538261, 0.0689215, 0.0937998, 0.154932, 0.297456, 0.614754", \
+            "0.048774, 0.0646571, 0.0792448, 0.100753, 0.131306, 0.180824, 0.304647, 0.615233", \
+            "0.0761167, 0.0988442, 0.119728, 0.150539, 0.194606, 0.256215, 0.355651, 0.626172", \
+            "0.122919, 0.154945, 0.184991, 0.229363, 0.292922, 0.382268, 0.505761, 0.723759", \
+            "0.206487, 0.250122, 0.292658, 0.356568, 0.448531, 0.577848, 0.757366, 1.02232" \
           );
         }
       }
@@ -164,40 +164,40 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00530525, 0.00547438, 0.00559858, 0.00570137, 0.0056955, 0.00591463, 0.00592627, 0.00592706", \
-            "0.00535366, 0.00540059, 0.00548571, 0.00560369, 0.00567636, 0.00564482, 0.00591175, 0.00593101", \
-            "0.00578082, 0.00566616, 0.00561889, 0.00560975, 0.0056551, 0.00568626, 0.00552366, 0.00468625", \
-            "0.00655439, 0.00628101, 0.00610306, 0.00593737, 0.00582088, 0.00577284, 0.00568997, 0.00514295", \
-            "0.008302, 0.00780387, 0.0074225, 0.00698569, 0.00656705, 0.00621687, 0.0059777, 0.00563925", \
-            "0.0120633, 0.0112723, 0.0105928, 0.00972728, 0.00876005, 0.00782458, 0.00701385, 0.0063388", \
-            "0.0198889, 0.0187459, 0.0176831, 0.0161911, 0.014341, 0.0123072, 0.0103322, 0.00847974", \
-            "0.0358906, 0.0343503, 0.0328282, 0.03054, 0.0274016, 0.0235732, 0.0194018, 0.015131" \
+            "0.00510767, 0.00525952, 0.00537101, 0.00546179, 0.00544721, 0.00566093, 0.00566887, 0.00567098", \
+            "0.00516316, 0.00519933, 0.00527372, 0.0053781, 0.00543797, 0.00539706, 0.00565831, 0.00567361", \
+            "0.00559565, 0.00547476, 0.00542142, 0.00540199, 0.00543374, 0.00545117, 0.00527814, 0.00443413", \
+            "0.00637214, 0.00609383, 0.00591113, 0.0057391, 0.00561153, 0.00554923, 0.00545237, 0.00489611", \
+            "0.00812282, 0.00762039, 0.00723586, 0.00679415, 0.00636826, 0.00600659, 0.0057533, 0.00540033", \
+            "0.0118873, 0.0110923, 0.0104101, 0.00954076, 0.00856865, 0.00762658, 0.00680265, 0.00611308", \
+            "0.0197159, 0.0185692, 0.0175039, 0.0160087, 0.0141548, 0.0121158, 0.0101329, 0.00826722", \
+            "0.0357207, 0.034177, 0.0326518, 0.0303612, 0.0272194, 0.0233871, 0.0192104, 0.0149317" \
           );
         }
         fall_power (energy_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "-0.000992569, -0.000783372, -0.000638654, -0.000521715, -0.000423958, -0.000383579, -0.000346478, -0.000320683", \
-            "-0.00100035, -0.000898822, -0.00078357, -0.00064624, -0.0005181, -0.00043694, -0.000382028, -0.000361685", \
-            "-0.000644429, -0.000731075, -0.000743281, -0.000698825, -0.000604457, -0.000503399, -0.000422013, -0.000366887", \
-            "7.23733e-05, -0.000195422, -0.000350564, -0.000469526, -0.000510165, -0.000479264, -0.000425751, -0.000378516", \
-            "0.00176061, 0.0012213, 0.000832808, 0.000423511, 7.26601e-05, -0.000154457, -0.00025994, -0.000300682", \
-            "0.00546503, 0.00457215, 0.00382589, 0.00291782, 0.00198221, 0.00115492, 0.000543728, 0.00014532", \
-            "0.0132425, 0.0119334, 0.0107249, 0.00906633, 0.00709725, 0.00509918, 0.00331397, 0.00186272", \
-            "0.0292083, 0.02744, 0.0256899, 0.0230776, 0.0195661, 0.0154649, 0.0113343, 0.00743236" \
+            "-0.000873925, -0.000683526, -0.0005517, -0.000445518, -0.000355712, -0.000319074, -0.000284053, -0.000259983", \
+            "-0.000871994, -0.000783908, -0.000680686, -0.000557147, -0.000440913, -0.000367777, -0.000317108, -0.000299651", \
+            "-0.000509015, -0.000603373, -0.000623371, -0.000591018, -0.000511212, -0.000423191, -0.000350844, -0.000301527", \
+            "0.000211636, -6.22113e-05, -0.000222711, -0.00035045, -0.000404119, -0.000388056, -0.000347156, -0.000308701", \
+            "0.00190376, 0.0013594, 0.000966751, 0.000551469, 0.000191284, -4.93784e-05, -0.000169803, -0.000223483", \
+            "0.00561195, 0.00471461, 0.00396487, 0.00305224, 0.00211026, 0.00127332, 0.000648321, 0.000234091", \
+            "0.013393, 0.0120799, 0.0108683, 0.00920575, 0.00723186, 0.00522726, 0.00343226, 0.00196614", \
+            "0.0293625, 0.0275902, 0.0258372, 0.0232215, 0.0197059, 0.0155995, 0.0114624, 0.00754986" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00373114;
-      rise_capacitance : 0.00373052;
-      fall_capacitance : 0.00373175;
+      capacitance : 0.00355479;
+      rise_capacitance : 0.00355418;
+      fall_capacitance : 0.00355539;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00370189, 0.00376573);
-      fall_capacitance_range (0.00368974, 0.00376831);
+      rise_capacitance_range (0.0035262, 0.00358915);
+      fall_capacitance_range (0.0035163, 0.00359166);
     }
   }
   cell (inv_x4) {
@@ -223,56 +223,56 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0135819, 0.0203333, 0.0283828, 0.0442648, 0.0757008, 0.138233, 0.264254, 0.536488", \
-            "0.0182292, 0.0282321, 0.0369678, 0.0528476, 0.0844221, 0.147163, 0.272322, 0.545049", \
-            "0.0250402, 0.0409559, 0.0551568, 0.075594, 0.107459, 0.170386, 0.295807, 0.567571", \
-            "0.0304874, 0.051598, 0.0709223, 0.0991831, 0.138865, 0.202064, 0.327679, 0.599268", \
-            "0.0369679, 0.0652076, 0.0915591, 0.130944, 0.187378, 0.265523, 0.39151, 0.66334", \
-            "0.0435059, 0.0813847, 0.117116, 0.171409, 0.251084, 0.36389, 0.519029, 0.791464", \
-            "0.0477421, 0.0983482, 0.146609, 0.220608, 0.330988, 0.491242, 0.716746, 1.04709", \
-            "0.0450398, 0.111649, 0.176377, 0.276605, 0.427453, 0.650122, 0.971626, 1.45376" \
+            "0.0134999, 0.020263, 0.0283088, 0.0441839, 0.0756173, 0.138149, 0.264166, 0.536399", \
+            "0.0181219, 0.0281519, 0.0368973, 0.0527738, 0.0843418, 0.147081, 0.272237, 0.544961", \
+            "0.0249036, 0.0408519, 0.0550689, 0.0755192, 0.107384, 0.170308, 0.295725, 0.567483", \
+            "0.0303196, 0.0514714, 0.0708177, 0.0990952, 0.138791, 0.20199, 0.327599, 0.599185", \
+            "0.036764, 0.0650544, 0.0914295, 0.130839, 0.187291, 0.265449, 0.391434, 0.663261", \
+            "0.0432507, 0.0811951, 0.116957, 0.171281, 0.250976, 0.363802, 0.518955, 0.791389", \
+            "0.0474174, 0.098105, 0.146414, 0.220446, 0.330858, 0.491136, 0.716659, 1.04702", \
+            "0.0446287, 0.111339, 0.176129, 0.276408, 0.42729, 0.649992, 0.971518, 1.45368" \
           );
         }
         rise_transition (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.00856329, 0.0156999, 0.0267772, 0.0498382, 0.0960113, 0.188245, 0.372762, 0.772481", \
-            "0.0135761, 0.0201884, 0.0290357, 0.0500561, 0.0959838, 0.188261, 0.372767, 0.772297", \
-            "0.0225149, 0.0332778, 0.0428073, 0.058903, 0.0981947, 0.188278, 0.372799, 0.772278", \
-            "0.0318554, 0.0463918, 0.0594671, 0.0785661, 0.111328, 0.191296, 0.372851, 0.772319", \
-            "0.047089, 0.0670245, 0.0853198, 0.112112, 0.150145, 0.216293, 0.377348, 0.772607", \
-            "0.0724848, 0.0999432, 0.125307, 0.163099, 0.217461, 0.293581, 0.426179, 0.779678", \
-            "0.116537, 0.153767, 0.188709, 0.241445, 0.318537, 0.428034, 0.580475, 0.871242", \
-            "0.196672, 0.245421, 0.293154, 0.36607, 0.473827, 0.629374, 0.849156, 1.17561" \
+            "0.00856015, 0.0156725, 0.0267421, 0.0498015, 0.0959682, 0.188207, 0.372719, 0.772429", \
+            "0.0135186, 0.0201632, 0.0290136, 0.0500167, 0.0959382, 0.188221, 0.372728, 0.77226", \
+            "0.0224511, 0.033239, 0.042789, 0.0588878, 0.0981609, 0.188234, 0.372754, 0.772231", \
+            "0.0317687, 0.0463404, 0.0594313, 0.0785389, 0.111309, 0.19126, 0.372809, 0.772273", \
+            "0.0469686, 0.0669479, 0.0852613, 0.112072, 0.150122, 0.216269, 0.377305, 0.772562", \
+            "0.0723066, 0.0998445, 0.125228, 0.163042, 0.217426, 0.293553, 0.426149, 0.779643", \
+            "0.116296, 0.153627, 0.188602, 0.24137, 0.318477, 0.427999, 0.580456, 0.871221", \
+            "0.196425, 0.245214, 0.293005, 0.36596, 0.473741, 0.629319, 0.84912, 1.17559" \
           );
         }
         cell_fall (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0131384, 0.0190003, 0.0257589, 0.0390237, 0.0652866, 0.117517, 0.222365, 0.45079", \
-            "0.0181646, 0.0271223, 0.0348417, 0.0481529, 0.0745374, 0.127004, 0.231513, 0.45919", \
-            "0.0262085, 0.0407307, 0.0535062, 0.0717522, 0.0988999, 0.151533, 0.256442, 0.482855", \
-            "0.0333466, 0.0529474, 0.0705729, 0.0960362, 0.131471, 0.185048, 0.290083, 0.517189", \
-            "0.0431938, 0.0699001, 0.0943381, 0.130342, 0.181194, 0.25103, 0.357415, 0.584774", \
-            "0.0563557, 0.0927612, 0.126579, 0.177107, 0.249975, 0.351711, 0.490396, 0.720025", \
-            "0.0738082, 0.122966, 0.169317, 0.239542, 0.342482, 0.489149, 0.692492, 0.987635", \
-            "0.0975673, 0.1626, 0.225459, 0.32201, 0.465308, 0.673163, 0.967483, 1.40221" \
+            "0.0130667, 0.0189403, 0.0256948, 0.0389561, 0.0652162, 0.117445, 0.222291, 0.450715", \
+            "0.0180679, 0.0270486, 0.0347806, 0.0480888, 0.0744696, 0.126932, 0.23144, 0.459117", \
+            "0.0260783, 0.0406339, 0.0534258, 0.0716859, 0.0988368, 0.151464, 0.256371, 0.482782", \
+            "0.0331886, 0.0528345, 0.070479, 0.0959561, 0.131405, 0.184983, 0.290015, 0.517118", \
+            "0.0429922, 0.0697566, 0.0942208, 0.130247, 0.181116, 0.250964, 0.35735, 0.584704", \
+            "0.0561076, 0.0925827, 0.126433, 0.176986, 0.249878, 0.351633, 0.490332, 0.719959", \
+            "0.073482, 0.122738, 0.169126, 0.239393, 0.342359, 0.489053, 0.692414, 0.987571", \
+            "0.0971663, 0.162301, 0.225213, 0.32182, 0.465156, 0.673032, 0.967386, 1.40213" \
           );
         }
         fall_transition (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.00718426, 0.0126686, 0.0213134, 0.0396398, 0.07623, 0.149523, 0.296214, 0.613798", \
-            "0.0118085, 0.0171052, 0.0237727, 0.0400241, 0.076239, 0.149457, 0.296208, 0.613902", \
-            "0.0204116, 0.0292436, 0.0369929, 0.0493025, 0.079179, 0.149598, 0.296207, 0.613539", \
-            "0.0296783, 0.0418831, 0.0526042, 0.0681184, 0.0928815, 0.15381, 0.296224, 0.613392", \
-            "0.0450454, 0.0623325, 0.0774955, 0.0994395, 0.130422, 0.180031, 0.30354, 0.613942", \
-            "0.0708804, 0.0954814, 0.11722, 0.148782, 0.193331, 0.255259, 0.354651, 0.62499", \
-            "0.115517, 0.150057, 0.18136, 0.226797, 0.291061, 0.380984, 0.504879, 0.722868", \
-            "0.196722, 0.243038, 0.287209, 0.352536, 0.445805, 0.57595, 0.756049, 1.02151" \
+            "0.0071889, 0.0126587, 0.0212861, 0.0396013, 0.0761905, 0.149493, 0.29618, 0.613767", \
+            "0.0117872, 0.0170974, 0.0237612, 0.0400042, 0.0762106, 0.149428, 0.296175, 0.613869", \
+            "0.0203739, 0.0292165, 0.0369825, 0.0492961, 0.0791619, 0.149567, 0.296172, 0.613509", \
+            "0.0296138, 0.0418423, 0.0525854, 0.0681078, 0.0928671, 0.153789, 0.296193, 0.613354", \
+            "0.0449421, 0.0622752, 0.0774606, 0.0994182, 0.130411, 0.180025, 0.303518, 0.613908", \
+            "0.0707199, 0.0953927, 0.117162, 0.148743, 0.193306, 0.255242, 0.354639, 0.624965", \
+            "0.115305, 0.149938, 0.181266, 0.226737, 0.291019, 0.380959, 0.504866, 0.722856", \
+            "0.196464, 0.242876, 0.28707, 0.352438, 0.445737, 0.575902, 0.756024, 1.0215" \
           );
         }
       }
@@ -282,40 +282,40 @@ library (mesoring_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0172014, 0.0178116, 0.018276, 0.0186459, 0.0185902, 0.0194332, 0.0194454, 0.019413", \
-            "0.0175558, 0.0176491, 0.0179265, 0.0183344, 0.0185678, 0.0183891, 0.019423, 0.0194525", \
-            "0.0194723, 0.0188653, 0.0186076, 0.0184861, 0.0185836, 0.0186306, 0.0179195, 0.0193997", \
-            "0.0227309, 0.0214423, 0.0206349, 0.0198879, 0.0193307, 0.019049, 0.0186375, 0.0163901", \
-            "0.0299384, 0.0276898, 0.0260376, 0.0241805, 0.0224128, 0.0209154, 0.0198663, 0.0184228", \
-            "0.0452409, 0.0417725, 0.0388863, 0.0352749, 0.0312856, 0.0274479, 0.024102, 0.0213002", \
-            "0.0768372, 0.0719193, 0.0674653, 0.0613023, 0.0537397, 0.0454774, 0.0374785, 0.029959", \
-            "0.141148, 0.134628, 0.128307, 0.118922, 0.106163, 0.0906747, 0.0738569, 0.056675" \
+            "0.0169956, 0.0175901, 0.0180445, 0.0184044, 0.0183421, 0.0191837, 0.0191907, 0.019149", \
+            "0.0173554, 0.0174393, 0.0177075, 0.0181047, 0.0183275, 0.0181422, 0.0191695, 0.0192017", \
+            "0.0192794, 0.0186645, 0.0184011, 0.018271, 0.0183565, 0.018393, 0.0176739, 0.0191489", \
+            "0.0225433, 0.0212465, 0.0204341, 0.0196807, 0.0191142, 0.0188206, 0.0183973, 0.0161393", \
+            "0.0297571, 0.0274997, 0.0258423, 0.0239785, 0.0222055, 0.0206976, 0.0196366, 0.0181852", \
+            "0.0450667, 0.0415888, 0.0386971, 0.0350795, 0.031085, 0.0272406, 0.0238842, 0.0210758", \
+            "0.0766708, 0.0717427, 0.0672828, 0.0611135, 0.0535444, 0.0452767, 0.0372699, 0.0297478", \
+            "0.14099, 0.13446, 0.128132, 0.11874, 0.105974, 0.0904806, 0.0736563, 0.0564638" \
           );
         }
         fall_power (energy_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "-0.00503263, -0.00423387, -0.00368167, -0.00324434, -0.00288989, -0.0027478, -0.00261513, -0.00252288", \
-            "-0.00488848, -0.00457339, -0.00416797, -0.00367439, -0.00321964, -0.00292977, -0.00273853, -0.00266594", \
-            "-0.00322187, -0.00373023, -0.00386055, -0.00376506, -0.00346946, -0.00313581, -0.00285874, -0.00266365", \
-            "-0.000149644, -0.00145235, -0.00217835, -0.00275096, -0.00300717, -0.00297355, -0.00283166, -0.00268973", \
-            "0.0068686, 0.00440759, 0.00269963, 0.000936397, -0.000573636, -0.00158286, -0.00209897, -0.00233726", \
-            "0.0219982, 0.0180664, 0.0148805, 0.0110646, 0.00718163, 0.00376023, 0.00121069, -0.000483873", \
-            "0.0534529, 0.047814, 0.042743, 0.0358692, 0.0277945, 0.0196549, 0.0123988, 0.00648119", \
-            "0.117667, 0.110179, 0.102912, 0.0921867, 0.077886, 0.0612719, 0.0445987, 0.0288674" \
+            "-0.00497028, -0.00418712, -0.00364523, -0.00321638, -0.00286825, -0.00272919, -0.00259823, -0.00250739", \
+            "-0.00481769, -0.00451421, -0.00411869, -0.00363615, -0.00319093, -0.00290735, -0.00271959, -0.00264918", \
+            "-0.00314205, -0.00365948, -0.00379704, -0.00371167, -0.00342786, -0.00310465, -0.00283474, -0.00264418", \
+            "-6.31986e-05, -0.00137548, -0.00210747, -0.00268809, -0.00295516, -0.00293356, -0.00280176, -0.00266679", \
+            "0.00696286, 0.00449143, 0.00277738, 0.00100743, -0.000511115, -0.00153161, -0.00205985, -0.00230845", \
+            "0.022101, 0.0181582, 0.0149656, 0.0111429, 0.00725277, 0.00382257, 0.00126155, -0.000445813", \
+            "0.0535648, 0.0479143, 0.0428362, 0.035955, 0.027873, 0.0197261, 0.0124611, 0.00653111", \
+            "0.117789, 0.110289, 0.103014, 0.0922806, 0.0779722, 0.061351, 0.0446698, 0.0289291" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0129122;
-      rise_capacitance : 0.0129095;
-      fall_capacitance : 0.0129149;
+      capacitance : 0.0127623;
+      rise_capacitance : 0.0127596;
+      fall_capacitance : 0.0127651;
       max_transition : 2.5074;
-      rise_capacitance_range (0.0128089, 0.0130455);
-      fall_capacitance_range (0.0126518, 0.0129759);
+      rise_capacitance_range (0.0126595, 0.0128955);
+      fall_capacitance_range (0.0125042, 0.0128255);
     }
   }
   cell (buf_x8) {

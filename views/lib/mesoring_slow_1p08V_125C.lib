@@ -105,56 +105,56 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.028485, 0.0444609, 0.0642881, 0.103366, 0.180987, 0.335777, 0.645773, 1.31917", \
-            "0.0377805, 0.0536596, 0.0736042, 0.112885, 0.190768, 0.345895, 0.655634, 1.32799", \
-            "0.0580706, 0.0789481, 0.0988992, 0.138251, 0.216365, 0.371878, 0.682142, 1.35315", \
-            "0.0761082, 0.106392, 0.133055, 0.173393, 0.251516, 0.407192, 0.717743, 1.3896", \
-            "0.0999619, 0.14494, 0.184781, 0.241174, 0.322564, 0.478212, 0.788994, 1.46143", \
-            "0.129297, 0.195342, 0.255274, 0.340795, 0.457405, 0.621128, 0.931838, 1.60454", \
-            "0.162965, 0.257047, 0.345169, 0.474074, 0.65206, 0.889528, 1.21793, 1.89046", \
-            "0.197522, 0.328173, 0.453627, 0.642276, 0.910588, 1.2743, 1.75368, 2.46335" \
+            "0.0278683, 0.0437562, 0.0635364, 0.10258, 0.18018, 0.334952, 0.644951, 1.31834", \
+            "0.0372137, 0.0530092, 0.0728943, 0.112129, 0.189978, 0.345081, 0.654809, 1.32716", \
+            "0.0573252, 0.0783034, 0.0982631, 0.13756, 0.215622, 0.371096, 0.681337, 1.35233", \
+            "0.0752251, 0.105643, 0.132385, 0.172748, 0.250816, 0.406438, 0.716957, 1.38879", \
+            "0.0989166, 0.14406, 0.184009, 0.24049, 0.321913, 0.477506, 0.788235, 1.46064", \
+            "0.128075, 0.194287, 0.254363, 0.340002, 0.456715, 0.620474, 0.931125, 1.60378", \
+            "0.161512, 0.25582, 0.344086, 0.473125, 0.651254, 0.888832, 1.21727, 1.88974", \
+            "0.195792, 0.326751, 0.452358, 0.641161, 0.909638, 1.27348, 1.75298, 2.46269" \
           );
         }
         rise_transition (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.0197856, 0.0413781, 0.06917, 0.124782, 0.235957, 0.45835, 0.903094, 1.86659", \
-            "0.0211324, 0.0413922, 0.0691754, 0.124786, 0.235977, 0.458356, 0.903094, 1.86673", \
-            "0.0348382, 0.0487831, 0.0716275, 0.124794, 0.235947, 0.458356, 0.903028, 1.8667", \
-            "0.0514944, 0.0684132, 0.0858815, 0.13028, 0.235964, 0.45836, 0.903107, 1.86679", \
-            "0.0784205, 0.103357, 0.12549, 0.160487, 0.247753, 0.458376, 0.903131, 1.86675", \
-            "0.120303, 0.158956, 0.192351, 0.239546, 0.310205, 0.482682, 0.903151, 1.86668", \
-            "0.18575, 0.244515, 0.296693, 0.369288, 0.467332, 0.609451, 0.952737, 1.86675", \
-            "0.292607, 0.377755, 0.456703, 0.570213, 0.722647, 0.92292, 1.20786, 1.95683" \
+            "0.0196466, 0.0412584, 0.069045, 0.124641, 0.235799, 0.458211, 0.90296, 1.86644", \
+            "0.0211657, 0.0412474, 0.0690488, 0.124642, 0.235834, 0.45821, 0.902959, 1.8666", \
+            "0.0349012, 0.0488503, 0.0716369, 0.124652, 0.235821, 0.458207, 0.902883, 1.86657", \
+            "0.0515307, 0.0685301, 0.0859894, 0.130252, 0.235835, 0.458215, 0.902974, 1.86665", \
+            "0.0784054, 0.103438, 0.125594, 0.160635, 0.247776, 0.458228, 0.902986, 1.86661", \
+            "0.120122, 0.158943, 0.192432, 0.239669, 0.310323, 0.482706, 0.903017, 1.86655", \
+            "0.185377, 0.244313, 0.296617, 0.369327, 0.467483, 0.609569, 0.952744, 1.8666", \
+            "0.291985, 0.377401, 0.456484, 0.570153, 0.722699, 0.923065, 1.20804, 1.95686" \
           );
         }
         cell_fall (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.0263523, 0.0399159, 0.0567264, 0.0898814, 0.155766, 0.287187, 0.550458, 1.12273", \
-            "0.0358854, 0.0494449, 0.0663876, 0.0997286, 0.165843, 0.297579, 0.560536, 1.13182", \
-            "0.0560675, 0.0750798, 0.0924693, 0.125889, 0.192213, 0.324264, 0.587781, 1.15755", \
-            "0.0748147, 0.102411, 0.1267, 0.16209, 0.228372, 0.360536, 0.624308, 1.19493", \
-            "0.100913, 0.142099, 0.178465, 0.229851, 0.30154, 0.433541, 0.697413, 1.26858", \
-            "0.135521, 0.19661, 0.251638, 0.329842, 0.436125, 0.580677, 0.844088, 1.41534", \
-            "0.180122, 0.26845, 0.350303, 0.468946, 0.631849, 0.848372, 1.13865, 1.70878", \
-            "0.236538, 0.361051, 0.479218, 0.655154, 0.902583, 1.23547, 1.67274, 2.29827" \
+            "0.0257979, 0.039289, 0.0560574, 0.0891932, 0.155063, 0.286474, 0.549743, 1.12201", \
+            "0.0353859, 0.04887, 0.0657621, 0.0990629, 0.165155, 0.296871, 0.559825, 1.13111", \
+            "0.0554036, 0.0744914, 0.0919101, 0.125272, 0.191556, 0.323579, 0.587079, 1.15684", \
+            "0.074027, 0.101739, 0.1261, 0.161522, 0.22775, 0.359875, 0.623621, 1.19422", \
+            "0.0999582, 0.141304, 0.177771, 0.22923, 0.300966, 0.432916, 0.696748, 1.26789", \
+            "0.134385, 0.195682, 0.250812, 0.329117, 0.435501, 0.5801, 0.843458, 1.41467", \
+            "0.178769, 0.267316, 0.349307, 0.468092, 0.631123, 0.847738, 1.13807, 1.70815", \
+            "0.234874, 0.359681, 0.478029, 0.654117, 0.901719, 1.23474, 1.6721, 2.29769" \
           );
         }
         fall_transition (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.0157274, 0.0329683, 0.0551212, 0.099435, 0.188041, 0.365324, 0.71977, 1.48782", \
-            "0.0173334, 0.0329678, 0.0551267, 0.0994322, 0.188064, 0.36532, 0.719795, 1.48789", \
-            "0.0303981, 0.041072, 0.0583102, 0.0994564, 0.188073, 0.365322, 0.719841, 1.48778", \
-            "0.0460962, 0.0601518, 0.0733384, 0.106434, 0.188165, 0.365292, 0.719858, 1.48781", \
-            "0.072129, 0.0931743, 0.111487, 0.13847, 0.202881, 0.365733, 0.719846, 1.48789", \
-            "0.113604, 0.146888, 0.175051, 0.214174, 0.269121, 0.395965, 0.720566, 1.48783", \
-            "0.17916, 0.231534, 0.276611, 0.337964, 0.419303, 0.530401, 0.781989, 1.48856", \
-            "0.286363, 0.365325, 0.435976, 0.534335, 0.663366, 0.829659, 1.05318, 1.60258" \
+            "0.0156296, 0.0328551, 0.0549939, 0.0993205, 0.18794, 0.365211, 0.719643, 1.48769", \
+            "0.0173834, 0.0328418, 0.0550144, 0.0993267, 0.187949, 0.365204, 0.719673, 1.48778", \
+            "0.0304932, 0.0412252, 0.058351, 0.0993895, 0.187955, 0.365213, 0.719733, 1.48768", \
+            "0.04623, 0.0603155, 0.073532, 0.10649, 0.188101, 0.365167, 0.719746, 1.48771", \
+            "0.0721744, 0.0933243, 0.111648, 0.138667, 0.202959, 0.365664, 0.71974, 1.48778", \
+            "0.113468, 0.146953, 0.175176, 0.214346, 0.269297, 0.396017, 0.720507, 1.48773", \
+            "0.178893, 0.231429, 0.276616, 0.338102, 0.419505, 0.530618, 0.782028, 1.48845", \
+            "0.285844, 0.365045, 0.435848, 0.534321, 0.663483, 0.829854, 1.05337, 1.60263" \
           );
         }
       }
@@ -164,40 +164,40 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00356523, 0.00368884, 0.00374618, 0.003784, 0.00376698, 0.00384396, 0.00384466, 0.00384452", \
-            "0.00346517, 0.00358724, 0.00366699, 0.00373624, 0.00376566, 0.00375991, 0.00384032, 0.00385638", \
-            "0.0034118, 0.0034822, 0.00355235, 0.00363823, 0.00371344, 0.00375078, 0.00371282, 0.00344592", \
-            "0.00343994, 0.00346434, 0.00350313, 0.00357216, 0.00365482, 0.00371895, 0.00373651, 0.00358624", \
-            "0.00357956, 0.00354101, 0.00353375, 0.00355062, 0.00360294, 0.00367138, 0.00371583, 0.00368329", \
-            "0.00396512, 0.00383304, 0.00375268, 0.00368434, 0.00364863, 0.00366027, 0.00369716, 0.00369917", \
-            "0.00489083, 0.00460636, 0.00440621, 0.00418969, 0.00399242, 0.0038453, 0.00377213, 0.00374175", \
-            "0.00696773, 0.00644961, 0.00604667, 0.00557052, 0.00507193, 0.00461042, 0.00424176, 0.00398674" \
+            "0.0034198, 0.0035306, 0.00358191, 0.00361552, 0.00359601, 0.00367148, 0.00367186, 0.00367172", \
+            "0.00332794, 0.00343824, 0.00351039, 0.00357284, 0.0035975, 0.00358905, 0.0036686, 0.00368358", \
+            "0.00328141, 0.00334383, 0.00340687, 0.00348433, 0.00355176, 0.00358381, 0.00354218, 0.0032742", \
+            "0.00331249, 0.00333136, 0.00336478, 0.00342593, 0.00349974, 0.00355641, 0.00356911, 0.0034156", \
+            "0.00345455, 0.00341214, 0.00340102, 0.00341206, 0.00345627, 0.00351576, 0.00355275, 0.00351481", \
+            "0.00384257, 0.00370721, 0.00362427, 0.00355193, 0.00351007, 0.00351339, 0.00354056, 0.00353501", \
+            "0.00477061, 0.00448318, 0.00428093, 0.0040615, 0.00386012, 0.00370673, 0.00362525, 0.00358515", \
+            "0.00685025, 0.00632897, 0.00592409, 0.00544546, 0.00494395, 0.00447812, 0.00410352, 0.00383986" \
           );
         }
         fall_power (energy_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "-0.000319553, -0.000194098, -0.000138827, -0.000100294, -6.78198e-05, -6.355e-05, -4.63505e-05, -3.75404e-05", \
-            "-0.00042725, -0.000292859, -0.000213751, -0.000150146, -0.000100734, -7.97281e-05, -6.37354e-05, -6.0531e-05", \
-            "-0.00049947, -0.000410671, -0.000329368, -0.000238852, -0.000163603, -0.000113093, -8.19155e-05, -7.16817e-05", \
-            "-0.000475215, -0.00044012, -0.000387982, -0.000307144, -0.000219817, -0.000149603, -0.000103797, -7.62582e-05", \
-            "-0.000329019, -0.000364221, -0.000365756, -0.000335368, -0.00027017, -0.00019481, -0.000134075, -9.33243e-05", \
-            "7.70714e-05, -5.40877e-05, -0.000134607, -0.000200799, -0.00022523, -0.000200594, -0.000152939, -0.000107913", \
-            "0.00103785, 0.000764492, 0.000563874, 0.000341456, 0.000137863, -2.42292e-06, -6.35914e-05, -7.3378e-05", \
-            "0.00315908, 0.00268307, 0.00229556, 0.00181914, 0.00130354, 0.000820757, 0.000444162, 0.000197979" \
+            "-0.000253802, -0.000140964, -9.1062e-05, -5.60461e-05, -2.58064e-05, -2.24812e-05, -5.79675e-06, 2.63535e-06", \
+            "-0.000352374, -0.000230731, -0.000159138, -0.000101601, -5.61589e-05, -3.74636e-05, -2.2547e-05, -2.0007e-05", \
+            "-0.000416293, -0.000336847, -0.000263485, -0.000181621, -0.000113446, -6.75891e-05, -3.90934e-05, -3.04461e-05", \
+            "-0.00038844, -0.000359819, -0.000314199, -0.000242077, -0.000163633, -0.000100264, -5.87929e-05, -3.37879e-05", \
+            "-0.000239513, -0.000278961, -0.000284932, -0.000261574, -0.000205565, -0.000139181, -8.51487e-05, -4.874e-05", \
+            "0.000168958, 3.47177e-05, -4.87279e-05, -0.000119668, -0.000151437, -0.000136227, -9.75896e-05, -5.94904e-05", \
+            "0.00113202, 0.000855958, 0.000653202, 0.000427646, 0.000219156, 7.13631e-05, 6.42693e-07, -1.86404e-05", \
+            "0.00325564, 0.00277697, 0.00238759, 0.00190874, 0.0013899, 0.000902128, 0.000517942, 0.00026157" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00348856;
-      rise_capacitance : 0.00348834;
-      fall_capacitance : 0.00348878;
+      capacitance : 0.00331212;
+      rise_capacitance : 0.0033119;
+      fall_capacitance : 0.00331233;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00346168, 0.00351281);
-      fall_capacitance_range (0.00346264, 0.00351117);
+      rise_capacitance_range (0.00328598, 0.00333533);
+      fall_capacitance_range (0.00328692, 0.00333369);
     }
   }
   cell (inv_x4) {
@@ -223,56 +223,56 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0243316, 0.04036, 0.0601824, 0.0992351, 0.176829, 0.331621, 0.642142, 1.31493", \
-            "0.0337938, 0.0496293, 0.0695453, 0.108794, 0.186634, 0.341748, 0.651471, 1.32382", \
-            "0.0512543, 0.074532, 0.0949525, 0.134238, 0.212303, 0.367763, 0.678002, 1.34899", \
-            "0.06654, 0.100283, 0.128479, 0.169453, 0.247521, 0.403111, 0.713637, 1.38545", \
-            "0.086361, 0.136172, 0.178292, 0.236503, 0.318642, 0.474219, 0.784913, 1.45731", \
-            "0.110263, 0.182687, 0.245823, 0.334044, 0.452678, 0.617214, 0.927824, 1.60045", \
-            "0.136891, 0.239243, 0.33155, 0.464213, 0.64519, 0.884722, 1.21402, 1.88643", \
-            "0.162328, 0.303613, 0.434469, 0.628048, 0.900532, 1.2673, 1.74884, 2.45942" \
+            "0.0241559, 0.040165, 0.0599803, 0.0990251, 0.176615, 0.331407, 0.641927, 1.31472", \
+            "0.0336289, 0.0494454, 0.0693513, 0.108593, 0.186427, 0.341536, 0.651257, 1.32361", \
+            "0.0509885, 0.0743367, 0.0947745, 0.13405, 0.212103, 0.367555, 0.67779, 1.34877", \
+            "0.0662003, 0.100043, 0.128281, 0.169271, 0.247329, 0.402909, 0.713429, 1.38524", \
+            "0.0859075, 0.135857, 0.178043, 0.2363, 0.31846, 0.474027, 0.784711, 1.4571", \
+            "0.109688, 0.182275, 0.245492, 0.333786, 0.452477, 0.617032, 0.927631, 1.60025", \
+            "0.136129, 0.238699, 0.331121, 0.463878, 0.644927, 0.884518, 1.21384, 1.88623", \
+            "0.161354, 0.302909, 0.433908, 0.627605, 0.900186, 1.26703, 1.74864, 2.45923" \
           );
         }
         rise_transition (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0153194, 0.0369297, 0.0647299, 0.120303, 0.231501, 0.453852, 0.898644, 1.86187", \
-            "0.0178997, 0.0369525, 0.0647291, 0.120304, 0.231516, 0.453867, 0.89866, 1.8622", \
-            "0.0317607, 0.0458897, 0.0679163, 0.120325, 0.231495, 0.453882, 0.898641, 1.8623", \
-            "0.047044, 0.0657296, 0.0831429, 0.126606, 0.231499, 0.453877, 0.898677, 1.86234", \
-            "0.071496, 0.0993909, 0.12267, 0.157904, 0.244075, 0.453896, 0.898614, 1.86223", \
-            "0.109468, 0.15261, 0.187993, 0.236638, 0.307616, 0.479161, 0.898725, 1.8623", \
-            "0.169748, 0.234435, 0.289625, 0.364741, 0.464409, 0.606973, 0.949124, 1.86219", \
-            "0.269888, 0.362618, 0.445694, 0.562701, 0.717816, 0.920016, 1.20554, 1.95327" \
+            "0.0152108, 0.0368186, 0.0646331, 0.120207, 0.231396, 0.453746, 0.898544, 1.86176", \
+            "0.0178395, 0.036852, 0.0646331, 0.120208, 0.231416, 0.453769, 0.898558, 1.86209", \
+            "0.0317092, 0.0458696, 0.0678494, 0.120218, 0.231388, 0.453783, 0.898541, 1.86219", \
+            "0.0469653, 0.0657079, 0.0831272, 0.126553, 0.231392, 0.453779, 0.898575, 1.86224", \
+            "0.0713509, 0.099333, 0.122644, 0.157889, 0.244007, 0.453798, 0.898508, 1.86213", \
+            "0.109222, 0.152478, 0.18792, 0.236613, 0.307603, 0.479105, 0.898623, 1.8622", \
+            "0.169343, 0.234207, 0.289475, 0.364667, 0.464375, 0.606957, 0.949069, 1.86208", \
+            "0.269354, 0.362274, 0.445438, 0.562541, 0.717744, 0.919986, 1.20553, 1.95321" \
           );
         }
         cell_fall (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0227304, 0.0363708, 0.0531724, 0.0863133, 0.152194, 0.283607, 0.546866, 1.11912", \
-            "0.0322635, 0.0459608, 0.0628787, 0.0961915, 0.162288, 0.293998, 0.556956, 1.12824", \
-            "0.0498391, 0.0710308, 0.0890581, 0.122424, 0.188691, 0.320719, 0.584207, 1.15396", \
-            "0.0660322, 0.0968143, 0.122516, 0.158691, 0.224916, 0.357027, 0.620763, 1.19135", \
-            "0.0883039, 0.134024, 0.1725, 0.225553, 0.298147, 0.430081, 0.693897, 1.26503", \
-            "0.117613, 0.184883, 0.242919, 0.323622, 0.431792, 0.577287, 0.84061, 1.41182", \
-            "0.155177, 0.251669, 0.337614, 0.459828, 0.625475, 0.843953, 1.13527, 1.70532", \
-            "0.202505, 0.337484, 0.461162, 0.641818, 0.893163, 1.22907, 1.6683, 2.29488" \
+            "0.0225772, 0.0362013, 0.0529949, 0.0861311, 0.15201, 0.283422, 0.54668, 1.11894", \
+            "0.0320921, 0.0458022, 0.0627115, 0.0960159, 0.162106, 0.293814, 0.55677, 1.12805", \
+            "0.0495959, 0.0708558, 0.0889039, 0.122258, 0.188516, 0.320539, 0.584023, 1.15377", \
+            "0.0657257, 0.0965986, 0.122339, 0.158533, 0.224749, 0.356852, 0.620582, 1.19116", \
+            "0.087896, 0.133743, 0.17227, 0.225372, 0.297989, 0.429913, 0.693721, 1.26485", \
+            "0.117073, 0.184508, 0.242621, 0.32339, 0.43161, 0.577128, 0.84044, 1.41164", \
+            "0.154459, 0.251175, 0.337215, 0.459519, 0.625238, 0.843767, 1.13511, 1.70515", \
+            "0.201559, 0.336821, 0.460632, 0.641411, 0.89285, 1.22883, 1.66812, 2.29472" \
           );
         }
         fall_transition (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.012184, 0.02942, 0.0515771, 0.0958778, 0.184485, 0.361722, 0.716253, 1.48427", \
-            "0.0150235, 0.0295325, 0.0515605, 0.0958906, 0.18451, 0.361724, 0.716222, 1.48439", \
-            "0.0279672, 0.039151, 0.0555049, 0.0960765, 0.184517, 0.361757, 0.716298, 1.48432", \
-            "0.0425514, 0.0580992, 0.071593, 0.103698, 0.184803, 0.361783, 0.716299, 1.48434", \
-            "0.0663605, 0.0900386, 0.109307, 0.136777, 0.200247, 0.362341, 0.716322, 1.4844", \
-            "0.104209, 0.141706, 0.171621, 0.211936, 0.267553, 0.393297, 0.717239, 1.48436", \
-            "0.164739, 0.222919, 0.270787, 0.334306, 0.417069, 0.528875, 0.779212, 1.48513", \
-            "0.265169, 0.351827, 0.426428, 0.528219, 0.659548, 0.827405, 1.05151, 1.59999" \
+            "0.0121016, 0.0293331, 0.0514962, 0.0957925, 0.1844, 0.36164, 0.716175, 1.4842", \
+            "0.0150083, 0.0294778, 0.0514852, 0.0958089, 0.184431, 0.361647, 0.716145, 1.48431", \
+            "0.0279284, 0.039144, 0.0554703, 0.0960035, 0.184438, 0.361673, 0.716216, 1.48424", \
+            "0.042491, 0.0580876, 0.0716019, 0.103671, 0.184729, 0.361705, 0.716216, 1.48426", \
+            "0.066245, 0.0900012, 0.10929, 0.136779, 0.200209, 0.362267, 0.716241, 1.48432", \
+            "0.103993, 0.141616, 0.171577, 0.211931, 0.267557, 0.393264, 0.717169, 1.48429", \
+            "0.164388, 0.222754, 0.270688, 0.334258, 0.417057, 0.528882, 0.779187, 1.48506", \
+            "0.264668, 0.351543, 0.426222, 0.528111, 0.659494, 0.827396, 1.05152, 1.59997" \
           );
         }
       }
@@ -282,40 +282,40 @@ library (mesoring_slow_1p08V_125C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0112628, 0.0117969, 0.0120249, 0.012166, 0.0120919, 0.0123901, 0.0123709, 0.0123714", \
-            "0.0109553, 0.0114358, 0.0117425, 0.0119992, 0.0121004, 0.0120616, 0.0123783, 0.0123929", \
-            "0.010858, 0.0110977, 0.0113492, 0.0116587, 0.0119252, 0.0120474, 0.0118781, 0.0107942", \
-            "0.0110409, 0.0110858, 0.0112058, 0.0114409, 0.0117273, 0.0119456, 0.0119879, 0.0113663", \
-            "0.0116859, 0.0114533, 0.0113852, 0.0114099, 0.0115711, 0.0117948, 0.0119311, 0.0117761", \
-            "0.0133532, 0.0126968, 0.0123217, 0.0120005, 0.0118107, 0.0118033, 0.0118986, 0.0118613", \
-            "0.0172428, 0.0159024, 0.0150151, 0.0140825, 0.0132403, 0.0126011, 0.0122557, 0.0120748", \
-            "0.0258011, 0.0234487, 0.0216988, 0.0196866, 0.017619, 0.0157162, 0.0141871, 0.0131066" \
+            "0.0111135, 0.0116373, 0.0118605, 0.0119983, 0.0119223, 0.0122194, 0.0122024, 0.0121986", \
+            "0.0108126, 0.0112836, 0.0115841, 0.0118354, 0.011933, 0.0118921, 0.0122066, 0.0122201", \
+            "0.0107211, 0.0109541, 0.0111999, 0.0115026, 0.0117621, 0.0118811, 0.0117085, 0.0106322", \
+            "0.010907, 0.0109467, 0.0110621, 0.0112909, 0.0115707, 0.0117825, 0.0118205, 0.0111935", \
+            "0.0115551, 0.0113179, 0.0112463, 0.0112663, 0.011421, 0.0116371, 0.011768, 0.0116033", \
+            "0.0132263, 0.0125648, 0.0121869, 0.011862, 0.0116671, 0.0116532, 0.0117409, 0.0116993", \
+            "0.0171211, 0.0157742, 0.0148838, 0.0139479, 0.013101, 0.0124574, 0.0121045, 0.0119128", \
+            "0.0256859, 0.0233253, 0.0215715, 0.0195554, 0.017484, 0.0155769, 0.0140435, 0.0129662" \
           );
         }
         fall_power (energy_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "-0.00232363, -0.00176774, -0.00154527, -0.00139796, -0.00127936, -0.00126539, -0.00120237, -0.00117002", \
-            "-0.00267299, -0.00212703, -0.00181731, -0.00157726, -0.00139772, -0.00132181, -0.00126527, -0.00125112", \
-            "-0.00283012, -0.00251797, -0.00221987, -0.00188907, -0.00161796, -0.00143842, -0.00132746, -0.00129196", \
-            "-0.00264831, -0.00256874, -0.0023975, -0.00211668, -0.00180947, -0.00156328, -0.00140314, -0.0013053", \
-            "-0.00196923, -0.00219219, -0.00224278, -0.00216953, -0.00196094, -0.00170812, -0.00150197, -0.00136242", \
-            "-0.000222345, -0.000868591, -0.00124785, -0.00156628, -0.0017191, -0.00167849, -0.00153992, -0.00139911", \
-            "0.00378784, 0.00251609, 0.00163008, 0.000671289, -0.00020258, -0.00082274, -0.0011286, -0.00122389", \
-            "0.0124868, 0.0103457, 0.00867563, 0.0066663, 0.0045278, 0.00253354, 0.000966424, -8.45303e-05" \
+            "-0.00229295, -0.00174728, -0.00152913, -0.00138463, -0.00126784, -0.00125461, -0.00119205, -0.00116", \
+            "-0.00263509, -0.0020994, -0.00179572, -0.00156051, -0.00138415, -0.00131006, -0.0012544, -0.00124071", \
+            "-0.00278516, -0.0024809, -0.00218924, -0.00186539, -0.00159995, -0.0014241, -0.00131527, -0.00128099", \
+            "-0.00259989, -0.00252629, -0.00236049, -0.00208672, -0.00178663, -0.00154591, -0.00138922, -0.00129337", \
+            "-0.00191751, -0.00214531, -0.00219987, -0.00213249, -0.00193135, -0.00168572, -0.00148493, -0.00134883", \
+            "-0.000166896, -0.000817988, -0.0012004, -0.00152311, -0.00168206, -0.00164909, -0.00151776, -0.00138246", \
+            "0.00384789, 0.00257042, 0.00168132, 0.000719057, -0.000159281, -0.000785716, -0.00109931, -0.00120221", \
+            "0.0125523, 0.0104045, 0.00873074, 0.0067179, 0.00457575, 0.0025769, 0.00100345, -5.57513e-05" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0119419;
-      rise_capacitance : 0.011941;
-      fall_capacitance : 0.0119428;
+      capacitance : 0.011792;
+      rise_capacitance : 0.0117911;
+      fall_capacitance : 0.0117929;
       max_transition : 2.5074;
-      rise_capacitance_range (0.011848, 0.012021);
-      fall_capacitance_range (0.0118043, 0.0120142);
+      rise_capacitance_range (0.0116987, 0.0118702);
+      fall_capacitance_range (0.0116607, 0.0118639);
     }
   }
   cell (buf_x8) {

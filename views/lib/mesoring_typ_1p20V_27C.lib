@@ -105,56 +105,56 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.020508, 0.030714, 0.0434609, 0.0685082, 0.118132, 0.216945, 0.414961, 0.845241", \
-            "0.0288481, 0.0396684, 0.0524098, 0.0775688, 0.127403, 0.226514, 0.424208, 0.853726", \
-            "0.0422052, 0.0602809, 0.0764461, 0.101855, 0.15178, 0.251173, 0.449386, 0.87751", \
-            "0.0534513, 0.0788777, 0.101794, 0.134754, 0.185365, 0.284809, 0.483215, 0.912238", \
-            "0.0677981, 0.103594, 0.136716, 0.184779, 0.251563, 0.352522, 0.551041, 0.980587", \
-            "0.0848826, 0.134574, 0.181737, 0.251914, 0.350775, 0.485403, 0.687146, 1.11679", \
-            "0.103132, 0.171197, 0.236928, 0.336928, 0.481859, 0.682525, 0.952861, 1.38906", \
-            "0.118733, 0.210757, 0.300828, 0.440097, 0.646704, 0.941506, 1.34596, 1.92482" \
+            "0.0201328, 0.0302985, 0.0430081, 0.0680257, 0.117626, 0.216424, 0.414439, 0.844718", \
+            "0.0284242, 0.0392839, 0.0519912, 0.0771121, 0.126916, 0.226005, 0.423694, 0.853204", \
+            "0.0416874, 0.0598286, 0.0760346, 0.101439, 0.151327, 0.250688, 0.448883, 0.876989", \
+            "0.052862, 0.0783656, 0.10133, 0.13434, 0.184948, 0.284351, 0.482733, 0.911728", \
+            "0.067139, 0.103021, 0.13619, 0.18431, 0.251146, 0.352097, 0.550586, 0.980098", \
+            "0.0841019, 0.133916, 0.181137, 0.25138, 0.350302, 0.484985, 0.68672, 1.11633", \
+            "0.102229, 0.170445, 0.236245, 0.336316, 0.481327, 0.68205, 0.952439, 1.38863", \
+            "0.117668, 0.209875, 0.300043, 0.439403, 0.646092, 0.940971, 1.34549, 1.9244" \
           );
         }
         rise_transition (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.0127046, 0.0266114, 0.0446157, 0.0806375, 0.152685, 0.296783, 0.585011, 1.20944", \
-            "0.0172522, 0.0279266, 0.0446178, 0.0806109, 0.152663, 0.296787, 0.585006, 1.20935", \
-            "0.0301473, 0.0412111, 0.053159, 0.0831096, 0.152654, 0.296818, 0.584947, 1.20944", \
-            "0.0432718, 0.0587714, 0.072805, 0.0969523, 0.157023, 0.296769, 0.584965, 1.20947", \
-            "0.0637142, 0.0864865, 0.106763, 0.136212, 0.184639, 0.304777, 0.585054, 1.20944", \
-            "0.0959435, 0.128961, 0.159217, 0.202643, 0.26317, 0.360155, 0.600564, 1.20958", \
-            "0.148275, 0.195019, 0.238944, 0.303774, 0.39404, 0.516711, 0.711305, 1.23563", \
-            "0.23707, 0.301548, 0.363835, 0.45764, 0.592315, 0.776368, 1.02392, 1.44862" \
+            "0.0126922, 0.0265205, 0.0445178, 0.080549, 0.152583, 0.296683, 0.584921, 1.20934", \
+            "0.0172988, 0.0279199, 0.044588, 0.0805334, 0.152586, 0.296685, 0.584918, 1.20925", \
+            "0.0301189, 0.0412474, 0.0532057, 0.0831123, 0.152579, 0.296726, 0.584844, 1.20934", \
+            "0.0431656, 0.0587618, 0.0728364, 0.096992, 0.157011, 0.296666, 0.584865, 1.20937", \
+            "0.0635631, 0.086424, 0.106753, 0.136253, 0.184694, 0.30473, 0.584961, 1.20934", \
+            "0.0957324, 0.128797, 0.159129, 0.20261, 0.2632, 0.360192, 0.600547, 1.20948", \
+            "0.14792, 0.194766, 0.238803, 0.303668, 0.394019, 0.516731, 0.71135, 1.23561", \
+            "0.23657, 0.301247, 0.363604, 0.45744, 0.592235, 0.776352, 1.02395, 1.44865" \
           );
         }
         cell_fall (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.0188616, 0.0270291, 0.0371468, 0.057041, 0.0964744, 0.175016, 0.332475, 0.675292", \
-            "0.0271836, 0.0364746, 0.0466295, 0.0666294, 0.106262, 0.185056, 0.342211, 0.684148", \
-            "0.0411252, 0.0570842, 0.0712464, 0.0922274, 0.131942, 0.210998, 0.368635, 0.709168", \
-            "0.0536126, 0.0763511, 0.0966195, 0.125541, 0.167238, 0.246319, 0.404193, 0.745488", \
-            "0.0706443, 0.103297, 0.133018, 0.175657, 0.234336, 0.317467, 0.475296, 0.816983", \
-            "0.0931173, 0.139418, 0.182635, 0.245881, 0.333756, 0.452135, 0.61815, 0.959748", \
-            "0.122042, 0.186685, 0.248126, 0.340132, 0.471075, 0.649715, 0.887485, 1.24542", \
-            "0.158668, 0.247352, 0.333119, 0.463955, 0.654517, 0.921316, 1.28156, 1.79062" \
+            "0.018549, 0.0266693, 0.0367641, 0.0566332, 0.0960561, 0.174594, 0.33205, 0.674859", \
+            "0.0268224, 0.0361512, 0.0462772, 0.0662474, 0.105857, 0.184642, 0.341785, 0.683723", \
+            "0.0406824, 0.0566922, 0.0708841, 0.0918783, 0.131565, 0.2106, 0.368217, 0.708744", \
+            "0.0530845, 0.0759138, 0.0962171, 0.125181, 0.166885, 0.245936, 0.40379, 0.745071", \
+            "0.0700226, 0.102784, 0.132563, 0.17525, 0.233972, 0.317113, 0.474914, 0.816575", \
+            "0.0923996, 0.13882, 0.182091, 0.245413, 0.333346, 0.45177, 0.617796, 0.95936", \
+            "0.12118, 0.185981, 0.247493, 0.339589, 0.470599, 0.649303, 0.887116, 1.24506", \
+            "0.157624, 0.246487, 0.332385, 0.463306, 0.653955, 0.920832, 1.28113, 1.79027" \
           );
         }
         fall_transition (delay_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00966801, 0.0197627, 0.0331556, 0.0599187, 0.113488, 0.220555, 0.434774, 0.898581", \
-            "0.0142309, 0.0214967, 0.0334395, 0.0599488, 0.11348, 0.220539, 0.434732, 0.898683", \
-            "0.0257939, 0.0344322, 0.0427991, 0.0634252, 0.113475, 0.220599, 0.43477, 0.89868", \
-            "0.0383148, 0.0506906, 0.0615986, 0.0784929, 0.119773, 0.220615, 0.434773, 0.898787", \
-            "0.0583755, 0.0769895, 0.093156, 0.116061, 0.149993, 0.232548, 0.434827, 0.898883", \
-            "0.0905313, 0.118537, 0.14333, 0.177956, 0.225167, 0.293298, 0.458291, 0.898819", \
-            "0.14313, 0.18439, 0.221823, 0.275233, 0.347303, 0.443332, 0.579597, 0.940093", \
-            "0.232671, 0.291642, 0.346809, 0.427277, 0.538387, 0.686057, 0.879412, 1.17502" \
+            "0.0096706, 0.0197023, 0.0330993, 0.0598617, 0.113415, 0.220494, 0.434708, 0.898501", \
+            "0.0143059, 0.0214982, 0.0334042, 0.0598761, 0.113404, 0.22048, 0.43467, 0.898624", \
+            "0.0258634, 0.0345334, 0.0428666, 0.0634394, 0.113434, 0.220528, 0.434699, 0.898602", \
+            "0.0383128, 0.0507451, 0.0616804, 0.0785603, 0.11979, 0.220546, 0.434712, 0.898712", \
+            "0.058271, 0.0769945, 0.0932132, 0.116149, 0.150073, 0.232547, 0.434756, 0.898816", \
+            "0.0903741, 0.118491, 0.143317, 0.178022, 0.225262, 0.293376, 0.458312, 0.898743", \
+            "0.142828, 0.184258, 0.221742, 0.27522, 0.34733, 0.443421, 0.579677, 0.940113", \
+            "0.232237, 0.291412, 0.346661, 0.427201, 0.538364, 0.68611, 0.87951, 1.17511" \
           );
         }
       }
@@ -164,40 +164,40 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "0.00435702, 0.00452142, 0.00461741, 0.00468889, 0.00467455, 0.0048099, 0.00481624, 0.00482169", \
-            "0.004275, 0.00439322, 0.00449524, 0.00460285, 0.00466123, 0.00464994, 0.00480544, 0.00483008", \
-            "0.00432399, 0.0043471, 0.00439311, 0.00447864, 0.00457818, 0.00463913, 0.00456903, 0.00408367", \
-            "0.00451139, 0.00445538, 0.00444242, 0.00446219, 0.00452668, 0.00460095, 0.00461942, 0.00434646", \
-            "0.00500692, 0.00483381, 0.00472775, 0.00463784, 0.0045887, 0.00460021, 0.00462299, 0.00453963", \
-            "0.00617473, 0.00582032, 0.00556566, 0.00528651, 0.00503133, 0.00483764, 0.00473814, 0.00464638", \
-            "0.0087517, 0.00813634, 0.00764156, 0.00704525, 0.00641026, 0.00581973, 0.00533324, 0.00498948", \
-            "0.0142048, 0.0132612, 0.0124226, 0.0113104, 0.0100156, 0.00866269, 0.00739703, 0.00627807" \
+            "0.00418669, 0.00433528, 0.00442181, 0.00448537, 0.00446611, 0.00459846, 0.00460384, 0.00460809", \
+            "0.00411307, 0.00421922, 0.00431152, 0.00440857, 0.00445855, 0.00444174, 0.00459424, 0.00461768", \
+            "0.00416769, 0.00418404, 0.00422307, 0.00429852, 0.0043869, 0.00443837, 0.00436263, 0.00387247", \
+            "0.0043577, 0.00429688, 0.00427922, 0.00429131, 0.00434512, 0.00440811, 0.00441782, 0.00413766", \
+            "0.00485582, 0.00467895, 0.00456959, 0.0044744, 0.00441734, 0.00441781, 0.00442859, 0.00433683", \
+            "0.00602642, 0.00566852, 0.00541122, 0.00512859, 0.00486801, 0.00466604, 0.00455574, 0.00445198", \
+            "0.00860628, 0.00798766, 0.00749036, 0.00689117, 0.00625234, 0.00565629, 0.00516164, 0.00480588", \
+            "0.0140623, 0.0131155, 0.0122746, 0.0111596, 0.0098615, 0.00850465, 0.00723383, 0.00610647" \
           );
         }
         fall_power (energy_8x8_300ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3");
           values ( \
-            "-0.000621463, -0.00044095, -0.000345968, -0.00027388, -0.000218232, -0.000202853, -0.000177997, -0.000164252", \
-            "-0.000728446, -0.000578049, -0.000466289, -0.000362211, -0.000277628, -0.000234811, -0.000204148, -0.000195578", \
-            "-0.000714164, -0.000664471, -0.000592705, -0.000485868, -0.000376219, -0.000291531, -0.000235453, -0.000213871", \
-            "-0.000544589, -0.000583886, -0.000576904, -0.000526334, -0.000436153, -0.000341401, -0.000269991, -0.000223176", \
-            "-6.65472e-05, -0.000232321, -0.000326445, -0.000393513, -0.000402553, -0.000356178, -0.000293181, -0.000241476", \
-            "0.00108613, 0.000726721, 0.000473777, 0.000206906, -2.05188e-05, -0.000159904, -0.000208218, -0.000207956", \
-            "0.00364982, 0.00301814, 0.00251116, 0.00190652, 0.0012821, 0.000727682, 0.000322338, 7.07923e-05", \
-            "0.00909345, 0.00812196, 0.00725663, 0.0061107, 0.0047848, 0.0034388, 0.00222507, 0.0012383" \
+            "-0.000531651, -0.000367951, -0.000281874, -0.000216062, -0.000164725, -0.000151247, -0.000127504, -0.000114448", \
+            "-0.000628565, -0.000492437, -0.000391044, -0.00029673, -0.000219257, -0.000180845, -0.000152288, -0.00014512", \
+            "-0.000606789, -0.00056565, -0.000502427, -0.000406751, -0.000308008, -0.000231449, -0.000180386, -0.000161895", \
+            "-0.000433876, -0.000479014, -0.000478067, -0.000436976, -0.000358532, -0.000274569, -0.000210831, -0.000168807", \
+            "4.72362e-05, -0.000122905, -0.000221026, -0.000294661, -0.000313716, -0.000279364, -0.000227047, -0.000183099", \
+            "0.00120301, 0.00083981, 0.000583878, 0.000312672, 7.83639e-05, -7.13237e-05, -0.00013181, -0.00014269", \
+            "0.00376984, 0.00313458, 0.00262497, 0.00201701, 0.00138804, 0.000826566, 0.000410763, 0.000146284", \
+            "0.00921662, 0.00824163, 0.00737384, 0.00622495, 0.00489547, 0.00354478, 0.00232396, 0.00132596" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00360643;
-      rise_capacitance : 0.00360616;
-      fall_capacitance : 0.00360669;
+      capacitance : 0.00342999;
+      rise_capacitance : 0.00342972;
+      fall_capacitance : 0.00343026;
       max_transition : 2.5074;
-      rise_capacitance_range (0.00357727, 0.00363038);
-      fall_capacitance_range (0.00357743, 0.00363735);
+      rise_capacitance_range (0.00340158, 0.00345372);
+      fall_capacitance_range (0.00340173, 0.00346062);
     }
   }
   cell (inv_x4) {
@@ -223,56 +223,56 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0180451, 0.0282449, 0.0409709, 0.066007, 0.115596, 0.214397, 0.41302, 0.84275", \
-            "0.0255024, 0.0372684, 0.0499718, 0.0750885, 0.124888, 0.223973, 0.421897, 0.851376", \
-            "0.0368783, 0.056789, 0.0737776, 0.0994559, 0.149334, 0.248688, 0.446866, 0.87511", \
-            "0.0462922, 0.0741207, 0.0982101, 0.132095, 0.18296, 0.282336, 0.480737, 0.909696", \
-            "0.0581442, 0.097034, 0.131712, 0.18112, 0.248932, 0.350134, 0.548598, 0.978087", \
-            "0.0719038, 0.125592, 0.174766, 0.246759, 0.347067, 0.482768, 0.684726, 1.11432", \
-            "0.0858438, 0.159026, 0.227392, 0.329704, 0.476611, 0.678794, 0.950208, 1.38666", \
-            "0.0959211, 0.194393, 0.287951, 0.430222, 0.639355, 0.936266, 1.34224, 1.92222" \
+            "0.0179425, 0.0281304, 0.0408454, 0.0658765, 0.115461, 0.21426, 0.41288, 0.842612", \
+            "0.0253598, 0.0371558, 0.0498567, 0.0749662, 0.124757, 0.223838, 0.42176, 0.85124", \
+            "0.0366811, 0.0566438, 0.0736559, 0.0993418, 0.149213, 0.24856, 0.446733, 0.874976", \
+            "0.0460491, 0.0739419, 0.0980607, 0.131974, 0.182843, 0.282214, 0.480608, 0.909562", \
+            "0.0578328, 0.0968067, 0.131525, 0.180972, 0.248812, 0.350019, 0.548475, 0.977957", \
+            "0.0715069, 0.125309, 0.17453, 0.246573, 0.346918, 0.482647, 0.684608, 1.1142", \
+            "0.0853345, 0.158664, 0.227091, 0.329467, 0.47642, 0.678644, 0.950086, 1.38655", \
+            "0.0952913, 0.193934, 0.287567, 0.429922, 0.639113, 0.936077, 1.34209, 1.9221" \
           );
         }
         rise_transition (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0104372, 0.0238694, 0.041866, 0.0779019, 0.14996, 0.294007, 0.582204, 1.20668", \
-            "0.0158873, 0.0257508, 0.0420769, 0.0778716, 0.149963, 0.294014, 0.582281, 1.20667", \
-            "0.0273497, 0.0394618, 0.0513212, 0.0807561, 0.149979, 0.29406, 0.582145, 1.20665", \
-            "0.0392172, 0.0563242, 0.0710458, 0.0951233, 0.154634, 0.294047, 0.582141, 1.20667", \
-            "0.0578148, 0.0828114, 0.104199, 0.134444, 0.182854, 0.302437, 0.582293, 1.20664", \
-            "0.0875574, 0.123527, 0.155253, 0.199965, 0.261258, 0.358326, 0.598236, 1.20683", \
-            "0.136593, 0.187158, 0.233011, 0.2996, 0.391161, 0.514961, 0.709467, 1.23331", \
-            "0.221766, 0.290684, 0.355466, 0.451561, 0.588231, 0.773706, 1.02202, 1.44665" \
+            "0.01041, 0.0238098, 0.0417932, 0.0778387, 0.149895, 0.293935, 0.582141, 1.20661", \
+            "0.0158554, 0.0257113, 0.0420208, 0.077806, 0.149895, 0.293952, 0.582217, 1.20661", \
+            "0.0272974, 0.0394346, 0.0513018, 0.0807166, 0.149912, 0.293991, 0.582083, 1.20658", \
+            "0.0391068, 0.0562785, 0.0710217, 0.0950976, 0.154582, 0.293985, 0.582079, 1.2066", \
+            "0.0576498, 0.0827314, 0.104151, 0.134418, 0.182825, 0.30239, 0.582225, 1.20657", \
+            "0.0873283, 0.123394, 0.155161, 0.199914, 0.261223, 0.358306, 0.598189, 1.20677", \
+            "0.136293, 0.186971, 0.232872, 0.299513, 0.391108, 0.514935, 0.70944, 1.23327", \
+            "0.221357, 0.290416, 0.355266, 0.451421, 0.588137, 0.773658, 1.02199, 1.44662" \
           );
         }
         cell_fall (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0168244, 0.0250148, 0.0351205, 0.055007, 0.0944169, 0.172965, 0.330427, 0.673215", \
-            "0.0242551, 0.0345118, 0.044644, 0.0646322, 0.104223, 0.183022, 0.340144, 0.6821", \
-            "0.0363569, 0.0539961, 0.0689071, 0.0902752, 0.129944, 0.208986, 0.366588, 0.707108", \
-            "0.0470788, 0.0720974, 0.0934383, 0.123226, 0.165273, 0.244312, 0.402168, 0.743444", \
-            "0.0616351, 0.0973176, 0.128508, 0.172412, 0.232023, 0.315514, 0.473305, 0.814939", \
-            "0.0807876, 0.131088, 0.176238, 0.241195, 0.330482, 0.449819, 0.616204, 0.957738", \
-            "0.105329, 0.175135, 0.239219, 0.33348, 0.466364, 0.646427, 0.885146, 1.24345", \
-            "0.136325, 0.231554, 0.320769, 0.454625, 0.647771, 0.916538, 1.2782, 1.78834" \
+            "0.0167363, 0.0249176, 0.0350163, 0.0549008, 0.0943068, 0.172855, 0.330316, 0.673102", \
+            "0.0241276, 0.0344211, 0.0445461, 0.0645299, 0.104116, 0.182913, 0.340033, 0.681989", \
+            "0.0361848, 0.0538663, 0.0688028, 0.0901809, 0.129842, 0.20888, 0.36648, 0.706997", \
+            "0.0468565, 0.0719364, 0.0933074, 0.123118, 0.165176, 0.244209, 0.402061, 0.743335", \
+            "0.0613473, 0.0971116, 0.128345, 0.17228, 0.231918, 0.315418, 0.473203, 0.814832", \
+            "0.0804194, 0.130826, 0.176029, 0.241028, 0.330348, 0.449714, 0.616107, 0.957634", \
+            "0.104838, 0.174786, 0.238944, 0.333261, 0.466197, 0.646293, 0.88504, 1.24335", \
+            "0.135707, 0.231115, 0.320408, 0.454344, 0.647554, 0.916368, 1.27806, 1.78824" \
           );
         }
         fall_transition (delay_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.00813962, 0.0177684, 0.0311352, 0.057888, 0.111407, 0.218553, 0.432744, 0.89653", \
-            "0.0130517, 0.0200159, 0.0316262, 0.057911, 0.11144, 0.218554, 0.432737, 0.896717", \
-            "0.0237481, 0.0332149, 0.0417363, 0.0619095, 0.111535, 0.218532, 0.432712, 0.896575", \
-            "0.0351664, 0.0488693, 0.0603599, 0.0773671, 0.118216, 0.218551, 0.432775, 0.896704", \
-            "0.0535518, 0.0741585, 0.0912195, 0.114835, 0.148868, 0.230949, 0.432765, 0.896855", \
-            "0.0832723, 0.114152, 0.14025, 0.175991, 0.223922, 0.292125, 0.456682, 0.89672", \
-            "0.132652, 0.177745, 0.217005, 0.271894, 0.345266, 0.442007, 0.578465, 0.938446", \
-            "0.218382, 0.2821, 0.339692, 0.422266, 0.535188, 0.684013, 0.878141, 1.17382" \
+            "0.00812362, 0.0177238, 0.0310905, 0.0578338, 0.111362, 0.218503, 0.432694, 0.896485", \
+            "0.0130405, 0.0200072, 0.0315949, 0.0578649, 0.111394, 0.218506, 0.432689, 0.89667", \
+            "0.0237075, 0.0332026, 0.0417307, 0.0618857, 0.111489, 0.21848, 0.432661, 0.896523", \
+            "0.0350976, 0.0488377, 0.0603442, 0.0773696, 0.118194, 0.218499, 0.432727, 0.896652", \
+            "0.0534365, 0.0741016, 0.0911967, 0.114826, 0.14886, 0.230924, 0.432714, 0.896806", \
+            "0.0830752, 0.114057, 0.140189, 0.175959, 0.223912, 0.292114, 0.456655, 0.896668", \
+            "0.132372, 0.177585, 0.216903, 0.271828, 0.34524, 0.441996, 0.578457, 0.938418", \
+            "0.21801, 0.281861, 0.339525, 0.422158, 0.535128, 0.683983, 0.878134, 1.17381" \
           );
         }
       }
@@ -282,40 +282,40 @@ library (mesoring_typ_1p20V_27C) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "0.0139174, 0.0145783, 0.0149498, 0.0152134, 0.0151397, 0.0156564, 0.0156614, 0.0156555", \
-            "0.0137346, 0.0141487, 0.0145251, 0.0149162, 0.0151169, 0.0150408, 0.0156422, 0.0156915", \
-            "0.0140586, 0.0140822, 0.0142168, 0.0145052, 0.0148469, 0.0150408, 0.0147277, 0.0156555", \
-            "0.0149076, 0.0145836, 0.0144843, 0.0145051, 0.0147004, 0.0149351, 0.0149581, 0.0138314", \
-            "0.0170309, 0.0161878, 0.0156968, 0.0152772, 0.0150183, 0.014995, 0.0150204, 0.0146353", \
-            "0.0219028, 0.0202604, 0.0191421, 0.0179452, 0.0168577, 0.0160172, 0.0155506, 0.0151151", \
-            "0.0324636, 0.0297124, 0.0275823, 0.0250776, 0.0224481, 0.0200164, 0.0180041, 0.0165427", \
-            "0.0545677, 0.0504573, 0.0469082, 0.0422799, 0.0369685, 0.0314612, 0.0263253, 0.0217739" \
+            "0.0137401, 0.0143885, 0.0147523, 0.0150098, 0.0149321, 0.0154476, 0.0154538, 0.0154395", \
+            "0.0135651, 0.0139686, 0.0143372, 0.01472, 0.0149141, 0.0148332, 0.0154346, 0.0154755", \
+            "0.0138942, 0.0139114, 0.01404, 0.0143204, 0.0146525, 0.0148404, 0.0145213, 0.0154395", \
+            "0.0147468, 0.0144171, 0.0143134, 0.0143276, 0.0145144, 0.0147395, 0.0147553, 0.0136154", \
+            "0.0168745, 0.0160252, 0.0155306, 0.0151062, 0.0148395, 0.014809, 0.0148248, 0.0144313", \
+            "0.0217522, 0.0201024, 0.0189802, 0.0177796, 0.0166873, 0.0158396, 0.0153634, 0.0149111", \
+            "0.0323198, 0.0295599, 0.0274251, 0.0249156, 0.0222825, 0.0198448, 0.0178253, 0.0163627", \
+            "0.0544312, 0.0503115, 0.0467569, 0.0421239, 0.0368077, 0.0312956, 0.0261549, 0.0215939" \
           );
         }
         fall_power (energy_8x8_1200ff) {
           index_1 ("0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.018, 0.036, 0.072, 0.144, 0.288, 0.576, 1.2");
           values ( \
-            "-0.0035779, -0.00282806, -0.00245432, -0.00218026, -0.00197756, -0.001925, -0.00183469, -0.00178514", \
-            "-0.00386525, -0.00330631, -0.00288313, -0.00249627, -0.00219041, -0.00203648, -0.00192837, -0.00189574", \
-            "-0.00364919, -0.00353068, -0.00329113, -0.00291658, -0.0025292, -0.00223134, -0.00203303, -0.00195882", \
-            "-0.00285756, -0.0031215, -0.003151, -0.00301004, -0.00271376, -0.00239258, -0.0021487, -0.00198583", \
-            "-0.0007898, -0.00161325, -0.00206208, -0.00239929, -0.00250591, -0.00239226, -0.00220123, -0.00203749", \
-            "0.00403454, 0.00236462, 0.00124344, 8.87558e-05, -0.000897103, -0.00153042, -0.00179953, -0.00186373", \
-            "0.0145544, 0.0117292, 0.00954514, 0.00699389, 0.00439911, 0.00210099, 0.000400738, -0.00068711", \
-            "0.0366308, 0.0323982, 0.0287407, 0.0239659, 0.0185205, 0.0130306, 0.00809351, 0.00406139" \
+            "-0.00353367, -0.00279699, -0.00243036, -0.00216125, -0.00196201, -0.00191097, -0.00182151, -0.00177262", \
+            "-0.00381242, -0.00326517, -0.00285029, -0.00247118, -0.00217102, -0.00202052, -0.00191415, -0.00188254", \
+            "-0.00358923, -0.00347874, -0.00324613, -0.00288061, -0.00250193, -0.00221055, -0.0020162, -0.00194438", \
+            "-0.00279348, -0.00306398, -0.00309887, -0.00296575, -0.00267896, -0.0023664, -0.00212863, -0.00196954", \
+            "-0.000720709, -0.00155087, -0.00200401, -0.00234711, -0.00246203, -0.00235808, -0.00217561, -0.00201804", \
+            "0.00410978, 0.00243185, 0.00130657, 0.000147153, -0.000844883, -0.00148675, -0.00176568, -0.00183878", \
+            "0.0146367, 0.0118026, 0.00961358, 0.00705746, 0.00445769, 0.00215321, 0.000444323, -0.000653988", \
+            "0.0367209, 0.0324785, 0.0288153, 0.0240349, 0.0185843, 0.0130893, 0.00814576, 0.00410431" \
           );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0124131;
-      rise_capacitance : 0.0124119;
-      fall_capacitance : 0.0124143;
+      capacitance : 0.0122632;
+      rise_capacitance : 0.012262;
+      fall_capacitance : 0.0122644;
       max_transition : 2.5074;
-      rise_capacitance_range (0.0123103, 0.012503);
-      fall_capacitance_range (0.0121906, 0.0124685);
+      rise_capacitance_range (0.0121611, 0.0123528);
+      fall_capacitance_range (0.0120424, 0.0123182);
     }
   }
   cell (buf_x8) {

@@ -5,7 +5,7 @@ module inv_x1 (Y, A);
   input A;
   not (Y, A);
   specify
-    (A => Y) = (0.040, 0.036);
+    (A => Y) = (0.039, 0.036);
   endspecify
 endmodule
 `endcelldefine

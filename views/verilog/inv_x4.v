@@ -5,7 +5,7 @@ module inv_x4 (Y, A);
   input A;
   not (Y, A);
   specify
-    (A => Y) = (0.037, 0.035);
+    (A => Y) = (0.037, 0.034);
   endspecify
 endmodule
 `endcelldefine
