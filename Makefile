@@ -1,9 +1,11 @@
 # Mesoring: guard-ringed standard cells for IHP SG13G2
 #   make PDK=ihp-sg13g2            build the library into build/
 #   make PDK=ihp-sg13g2 test       tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation,
-#                                  sampler block, signoff run of the library and of the kit twins, pending list
+#                                  sampler and drives blocks, signoff runs of the central cells, the second
+#                                  drives and the kit twins, pending list
 #   make PDK=ihp-sg13g2 hot        Liberty at slow_1p08V_150C, outside what CI compares
 #   make PDK=ihp-sg13g2 sampler    the sampler block, placed and routed by OpenROAD-flow-scripts
+#   make PDK=ihp-sg13g2 drives-block  the same for the second drives
 #   make PDK=ihp-sg13g2 datasheet  doc/datasheet.rst beside the kit's cells, from this build
 
 KIT := ihp-sg13g2

@@ -50,14 +50,18 @@ First review
        line, every instance and signal net is dont_touch before the floorplan, and the block has only a
        virtual clock. ``tests/built/test_sampler.py`` compares the masters and instances of
        ``6_final.odb`` with the row-cell list and the structural netlist, and signoff ``routed`` passes
-       its DRC and LVS.
+       its DRC and LVS. The drives block (``flow/drives/``) is built the same way, with ``buf_x2`` as the
+       smallest buffer, and ``tests/built/test_drives_block.py`` holds its masters to the second drives and
+       fill, with a case in which a missing cell fails.
    * - R5
      - Pins at x = 0.24 + 0.48 k put every kit pin off-track in a mixed block.
      - major
      - Our pins sit on Metal2 at x = 0.48 k inside the cell, never on an edge, on tracks at offset 0.
      - ``tests/test_views.py::test_signal_pins_on_metal2_tracks_off_the_edges`` on every cell's LEF,
        signoff ``lef``, and ``flow/make_tracks.tcl`` (Metal2 at 0.48 um from offset 0, Metal1 at 0.42 um)
-       in the sampler, whose detailed route ended with no violation. No mixed block is routed yet.
+       in the sampler and the drives block, whose detailed routes ended with no violation. The long
+       stages of inv_x8 and inv_x16 join their feeds and drains on Metal2 bars, which are LEF obstructions,
+       and keep the pins as stubs on the tracks. No mixed block is routed yet.
    * - R6
      - With nSD drawn on the ntap ring the kit's LVS extracts no ntap1 and the NWell floats from VDD.
      - major
@@ -143,7 +147,7 @@ shown by the shortest simulation when the part is built.
        a transition shows no power cost.
      - Each datasheet row carries energy per output cycle at equal slew and load, and each ring bench
        prints supply energy per period beside its twin's.
-     - ``library:view:datasheet``, ``rings:*``
+     - The energy column of ``doc/datasheet.rst`` for all twelve cells, and ``rings:*`` for the benches.
    * - S5
      - The twins' median check can hide a factor of 2 in leakage, energy or capacitance, which the own
        cells and twins would share.
@@ -158,7 +162,8 @@ shown by the shortest simulation when the part is built.
      - A stale fast_1p32V_m40C Liberty in ``views/lib`` passes CI, because only the built copy is read.
      - The fast Liberty is paired under ``[[rebuilt]]``. Only the 150 C file stays out, and ``make hot``
        writes it.
-     - The three ``[[rebuilt]]`` entries of the Liberty in ``signoff/mesoring.toml``.
+     - The three ``[[rebuilt]]`` entries of the Liberty in ``signoff/mesoring.toml``, and those of the
+       second drives' Liberty in ``signoff/drives.toml``.
 
 Found by probe after the first cells
 ------------------------------------

@@ -38,8 +38,9 @@ def defines(path, name):
 def netlist(name, folder, given, layouts=None):
     """The file that defines the cell: signoff's own netlist where it does, else the extracted one.
 
-    An own cell of another configuration is read from the extracted folder, which must not be older than
-    its layout, so that an extraction left over from an earlier drawing is never measured.
+    An own cell that signoff's netlist does not hold (a run outside signoff) is read from the extracted
+    folder, which must not be older than its layout, so that an extraction left over from an earlier
+    drawing is never measured.
     """
     if given and defines(given, name):
         return given

@@ -35,8 +35,8 @@ AREA_RATIO = 9.6768 / 5.4432  # 1.7778
 
 # Own delays: 40 ps and 4.5 fF are index points of views/lib/mesoring_typ_1p20V_27C.lib (slew row 1,
 # load column 1), so no interpolation:
-OWN_RISE = 0.0396684  # ns, cell_rise
-OWN_FALL = 0.0364746  # ns, cell_fall
+OWN_RISE = 0.0392839  # ns, cell_rise
+OWN_FALL = 0.0361512  # ns, cell_fall
 
 # Kit's typical Liberty, sg13g2_inv_1: index_1 0.0186, 0.0966, ... and index_2 0.001, 0.0234, ...
 #   slew share  (0.04 - 0.0186) / (0.0966 - 0.0186)  = 0.0214 / 0.078  = 0.274359
@@ -51,8 +51,8 @@ OWN_FALL = 0.0364746  # ns, cell_fall
 #   value  0.0280501 + 0.274359 * 0.0238475 = 0.0345929 ns
 KIT_RISE = 0.0368983
 KIT_FALL = 0.0345929
-RISE_RATIO = OWN_RISE / KIT_RISE  # 1.0751
-FALL_RATIO = OWN_FALL / KIT_FALL  # 1.0544
+RISE_RATIO = OWN_RISE / KIT_RISE  # 1.0647
+FALL_RATIO = OWN_FALL / KIT_FALL  # 1.0450
 TOLERANCE = 0.005  # relative, where swapped edges are 6 % off and a factor of 2 is 100 % off
 
 

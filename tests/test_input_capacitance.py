@@ -130,8 +130,8 @@ def test_extra_capacitor(plain, tmp_path):
     assert loaded["ratio"] > plain["ratio"]
 
 
-def test_own_cell_of_another_configuration(plain, tmp_path):
-    """A central cell measured from drives.toml: signoff's netlist holds the kit cell only."""
+def test_own_cell_from_the_extracted_folder(plain, tmp_path):
+    """Where the given netlist holds the kit cell only, the own cell comes from the extracted folder."""
     measured = figures(run_bench(tmp_path, *PAIR, given=CASES / "sg13g2_inv_1.spice"))
     assert measured == pytest.approx(plain, rel=1e-6)
 
