@@ -1,32 +1,13 @@
 DRIVES := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-MESORING := $(abspath $(DRIVES)/../..)
-SAMPLER := $(MESORING)/flow/sampler
-VIEWS := $(MESORING)/build/views
+include $(DRIVES)/../mesosite.mk
 
 export DESIGN_NAME = drives
-export PLATFORM = ihp-sg13g2
 
 # STRUCTURAL NETLIST OF OWN CELLS, NO SYNTHESIS
 export SYNTH_NETLIST_FILES = $(DRIVES)/drives.v
 export SDC_FILE = $(DRIVES)/constraint.sdc
 
-# OWN VIEWS BESIDE THE KIT'S
-export ADDITIONAL_LEFS = $(VIEWS)/lef/mesoring_sites.lef $(filter-out %/mesoring_sites.lef,$(wildcard $(VIEWS)/lef/*.lef))
+# THE CENTRAL LIBRARY HOLDS THE FILL
 export ADDITIONAL_TYP_LIBS = $(VIEWS)/lib/mesoring_typ_1p20V_27C.lib $(VIEWS)/lib/mesoring_drives_typ_1p20V_27C.lib
 export ADDITIONAL_SLOW_LIBS = $(VIEWS)/lib/mesoring_slow_1p08V_125C.lib $(VIEWS)/lib/mesoring_drives_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(VIEWS)/lib/mesoring_fast_1p32V_m40C.lib $(VIEWS)/lib/mesoring_drives_fast_1p32V_m40C.lib
-export ADDITIONAL_GDS = $(wildcard $(MESORING)/build/gds/*.gds)
-
-# NO KIT CELL ON A MESOSITE ROW
-export DONT_USE_CELLS = sg13g2_*
-export DONT_BUFFER_PORTS = 1
-export FILL_CELLS = fill
-
-# FLOORPLAN ON THE TRACK GRID: x in sites of 0.48 um, y in Metal1 tracks of 0.42 um
-export DIE_AREA = 0 0 49.92 40.32
-export CORE_AREA = 4.80 5.04 45.12 35.28
-export MAKE_TRACKS = $(MESORING)/flow/make_tracks.tcl
-export PDN_TCL = $(SAMPLER)/pdn.tcl
-export PRE_FLOORPLAN_TCL = $(SAMPLER)/dont_touch.tcl
-export PLACE_DENSITY = 0.50
-export SKIP_CTS_REPAIR_TIMING = 1

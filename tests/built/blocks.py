@@ -46,3 +46,19 @@ def check_masters(masters, cells, filler="fill"):
     missing = sorted(expected - set(masters))
     foreign = sorted(set(masters) - expected)
     assert not missing and not foreign, f"masters missing {missing}, masters not allowed {foreign}"
+
+
+def check_logic(final, netlist):
+    """No instance of the structural netlist was removed, resized or buffered by the flow."""
+    placed = {name: master for name, (master, _) in final[1].items() if master != "fill"}
+    assert placed == netlist_instances(netlist.read_text())
+
+
+def check_rows(final):
+    rows, _ = final
+    assert rows and set(rows.values()) == {"MesoSite"}
+
+
+def check_pins(final):
+    open_pins = {name: pins for name, (master, pins) in final[1].items() if pins}
+    assert not open_pins

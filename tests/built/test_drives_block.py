@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from blocks import check_masters, netlist_instances, read_block
+from blocks import check_logic, check_masters, check_pins, check_rows, read_block
 
 FINAL = "build/drives/results/ihp-sg13g2/drives/base/6_final.odb"
 
@@ -31,17 +31,12 @@ def test_masters_check_finds_a_missing_cell(root):
 
 
 def test_logic_is_the_netlist_unchanged(root, final):
-    """No instance of the structural netlist was removed, resized or buffered by the flow."""
-    netlist = netlist_instances((root / "flow/drives/drives.v").read_text())
-    placed = {name: master for name, (master, _) in final[1].items() if master != "fill"}
-    assert placed == netlist
+    check_logic(final, root / "flow/drives/drives.v")
 
 
 def test_rows_are_mesosite(final):
-    rows, _ = final
-    assert rows and set(rows.values()) == {"MesoSite"}
+    check_rows(final)
 
 
 def test_every_pin_is_connected(final):
-    open_pins = {name: pins for name, (master, pins) in final[1].items() if pins}
-    assert not open_pins
+    check_pins(final)

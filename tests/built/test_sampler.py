@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from blocks import netlist_instances, read_block
+from blocks import check_logic, check_pins, check_rows, read_block
 
 FINAL = "build/sampler/results/ihp-sg13g2/sampler/base/6_final.odb"
 
@@ -20,17 +20,12 @@ def test_masters_are_the_row_cells(root, final):
 
 
 def test_logic_is_the_netlist_unchanged(root, final):
-    """No instance of the structural netlist was removed, resized or buffered by the flow."""
-    netlist = netlist_instances((root / "flow/sampler/sampler.v").read_text())
-    placed = {name: master for name, (master, _) in final[1].items() if master != "fill"}
-    assert placed == netlist
+    check_logic(final, root / "flow/sampler/sampler.v")
 
 
 def test_rows_are_mesosite(final):
-    rows, _ = final
-    assert rows and set(rows.values()) == {"MesoSite"}
+    check_rows(final)
 
 
 def test_every_pin_is_connected(final):
-    open_pins = {name: pins for name, (master, pins) in final[1].items() if pins}
-    assert not open_pins
+    check_pins(final)

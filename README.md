@@ -161,20 +161,22 @@ flexcell.
 
 `.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list. The test
 target runs its parts as independent make targets under `make -k -j$(nproc)`, so that the Python tests,
-the own checks, the characterisation, the sampler and the two signoff runs share the cores, and each target
+the own checks, the characterisation, the two blocks and the three signoff runs share the cores, and each target
 prints its wall and CPU time on a `time:` line.
 
-| target | cost in `.ci/run` on a fresh clone of commit 25f8c33, empty HOME, 8 cores (wall, CPU) |
+| target | cost in `.ci/run` on a fresh clone of commit 6d3b1bc, empty HOME, 8 cores (wall, CPU) |
 | --- | --- |
-| whole `.ci/run`, including the virtual environment | 481 s (8 min 1 s), 39.0 min of CPU (user and system) |
-| `pytest` (ring check, tap LVS, hybrid-row and datasheet cases, characteriser tests with their ngspice runs) | 400 s, 5.6 min |
-| `characterise`, 420 ngspice runs on 8 workers | 180 s, 19.0 min |
-| `sampler`, the flow from netlist to GDS and its test | 77 s, 1.5 min |
-| `signoff-mesoring` (faults 129 s, routed 27 s, abutment 26 s, arcs 22 s as signoff prints them) | 158 s, 6.8 min |
-| `signoff-kit_twins` | 18 s, 1.5 min |
-| `hybrid-drc`, `tap-lvs`, `ring-check`, `datasheet-test` | 124 s, 88 s, 50 s, 17 s |
+| whole `.ci/run`, including the virtual environment | 656 s (10 min 56 s), 55.7 min of CPU (user and system) |
+| `pytest` (ring check, tap LVS, hybrid-row and datasheet cases, characteriser and input-capacitance tests with their ngspice runs) | 515 s, 7.0 min |
+| `characterise`, 25 cells at three corners on 8 workers | 239 s, 25.0 min |
+| `sampler`, the flow from netlist to GDS and its test | 84 s, 2.0 min |
+| `drives-block`, the same for the second drives | 90 s, 2.3 min |
+| `signoff-mesoring` (faults 193 s, abutment 33 s, arcs 25 s, spec 23 s, routed 19 s as signoff prints them) | 228 s, 8.8 min |
+| `signoff-drives`, after `signoff-mesoring` | 22 s, 2.7 min |
+| `signoff-kit_twins` | 20 s, 1.5 min |
+| `hybrid-drc`, `tap-lvs`, `ring-check`, `datasheet-test` | 180 s, 153 s, 73 s, 23 s |
 
-The Python tests are the longest single target and start as soon as the cells are drawn. The
-characterisation, the sampler and the library's signoff run follow one another beside them, and end
-a little earlier. A 2-core machine should need about 20 to 25 minutes, from the 39 minutes of CPU. That
-estimate was not run.
+The Python tests are the longest single target and start as soon as the cells are drawn. Beside them run
+the characterisation, then the two blocks, the library's signoff run and last the second drives' run,
+which is the longest chain and ends the job. A 2-core machine should need about 30 to 35 minutes, from the
+56 minutes of CPU. That estimate was not run.
