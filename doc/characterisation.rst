@@ -155,7 +155,7 @@ Delay at the fanout-of-one load
 ``study/fo1_delays.py`` reads our Liberty, the twins' Liberty and the kit's shipped Liberty, and prints
 the delay of each buffering cell at 40 ps input slew and its fanout-of-one load. The kit's tables hold
 neither point, so its figure is interpolated bilinearly, as static timing would read it. Rise / fall in
-ps at typ_1p20V_27C, from the runs above (the fresh clone of 157fc72 printed the same table):
+ps at typ_1p20V_27C, from the build of commit 5d35ca9 (``make PDK=ihp-sg13g2 models``):
 
 .. list-table::
    :header-rows: 1
@@ -168,22 +168,52 @@ ps at typ_1p20V_27C, from the runs above (the fresh clone of 157fc72 printed the
      - ours to twin run
    * - inv_x1 (sg13g2_inv_1)
      - 4.5
-     - 39.7 / 36.5
+     - 39.3 / 36.2
      - 38.3 / 35.4
      - 36.9 / 34.6
-     - 1.03
+     - 1.02
+   * - inv_x2 (sg13g2_inv_2)
+     - 9
+     - 37.5 / 34.7
+     - 37.3 / 34.5
+     - 35.1 / 32.8
+     - 1.01
    * - inv_x4 (sg13g2_inv_4)
      - 18
-     - 37.3 / 34.5
+     - 37.2 / 34.4
      - 37.5 / 34.7
      - 34.5 / 32.3
      - 0.99
+   * - inv_x8 (sg13g2_inv_8)
+     - 36
+     - 37.3 / 34.5
+     - 37.3 / 34.5
+     - 34.4 / 32.3
+     - 1.00
+   * - inv_x16 (sg13g2_inv_16)
+     - 72
+     - 37.3 / 34.6
+     - 37.0 / 34.3
+     - 37.6 / 35.6
+     - 1.01
+   * - buf_x2 (sg13g2_buf_2)
+     - 9
+     - 68.6 / 73.5
+     - 75.0 / 79.6
+     - 78.6 / 81.8
+     - 0.92
    * - buf_x8 (sg13g2_buf_8)
      - 36
      - 71.3 / 77.3
      - 71.8 / 77.9
      - 80.0 / 85.6
      - 0.99
+   * - clkbuf_x4 (sg13g2_buf_4)
+     - 18
+     - 87.2 / 87.9
+     - 86.1 / 76.8
+     - 96.2 / 84.5
+     - 1.08
    * - clkbuf_x16 (sg13g2_buf_16)
      - 72
      - 76.4 / 77.3
@@ -191,9 +221,12 @@ ps at typ_1p20V_27C, from the runs above (the fresh clone of 157fc72 printed the
      - 80.4 / 86.0
      - 1.05
 
-Our clkbuf_x16 figures match its edge testbench (76.4 ps and 77.3 ps in ``doc/cells.rst``). At this
-load our x1 inverter is 3 % slower than its twin, the x4 inverter and the buffer are within 1 % of
-theirs, and the clock buffer's edges lie within 1 ps of each other where sg13g2_buf_16's differ by 6 ps.
+Our clkbuf_x16 and clkbuf_x4 figures match their edge testbenches (``doc/cells.rst``). At this load our
+inverters are within 2 % of their twins. buf_x2 is 8 % faster than the twin run of sg13g2_buf_2, whose
+first stage is narrower (0.64 um and 1.00 um against our unit pair), and its input capacitance is 16 %
+higher (``doc/datasheet.rst``). The clock buffers' edges lie within
+1 ps of each other, where sg13g2_buf_16's differ by 6 ps and sg13g2_buf_4's by 9 ps, so clkbuf_x4's
+falling edge is 14 % slower than the twin's.
 
 Cost
 ----
