@@ -13,7 +13,6 @@ from mesoring.characterise.corners import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tb" / "input_capacitance.py"
-CASES = Path(__file__).resolve().parent / "cases" / "input_capacitance"
 CORNER = CORNERS["typ_1p20V_27C"]
 PAIR = ("inv_x1", "sg13g2_inv_1")
 
@@ -26,12 +25,33 @@ SCALES = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
 # charge that the hand figure leaves out adds some back. Both case cells land at 69 to 71 % of it, so the
 # bench must land between 55 and 85 %, which a bench off by a factor of 2 (35 or 140 %) cannot.
 HAND_SHARE = (0.55, 0.85)
-EXTRA_CAPACITOR = 1e-15  # F, from A to VSS in inv_x1_extra_capacitor.spice
+EXTRA_CAPACITOR = 1e-15  # F, from A to VSS, added to inv_x1 by the test
 EXTRA_LIMIT = 0.02
 UNMOVED_LIMIT = 1e-3
 
 
-def run_bench(folder, *arguments, netlists=CASES, given=None, ngspice="ngspice", layout_age=3600):
+# NETLISTS OF SIGNOFF EXTRACT, MADE FOR THE SESSION
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """inv_x1 and sg13g2_inv_1 as signoff extracts them, and inv_x1 with one more capacitor on A."""
+    layout = ROOT / "build" / "gds" / "inv_x1.gds"
+    if not layout.is_file():
+        pytest.fail(f"{layout} is missing; run make PDK=ihp-sg13g2 cells first")
+    folder = tmp_path_factory.mktemp("extracted")
+    logs = tmp_path_factory.mktemp("signoff")
+    for config, name in (("signoff/mesoring.toml", PAIR[0]), ("signoff/kit_twins.toml", PAIR[1])):
+        done = subprocess.run(["signoff", "extract", config, name, "--to", str(folder), "--out", str(logs / name)],
+                              cwd=ROOT, capture_output=True, text=True, timeout=300)
+        if done.returncode != 0 or not (folder / f"{name}.spice").is_file():
+            pytest.fail(f"signoff extract of {name} failed:\n{done.stdout}{done.stderr}")
+    text = (folder / f"{PAIR[0]}.spice").read_text()
+    extra = folder / "loaded" / f"{PAIR[0]}.spice"
+    extra.parent.mkdir()
+    extra.write_text(text.replace(f".ends {PAIR[0]}", f"Cextra A VSS {EXTRA_CAPACITOR:g}\n.ends {PAIR[0]}"))
+    return folder
+
+
+def run_bench(folder, *arguments, netlists, given=None, ngspice="ngspice", layout_age=3600):
     """The bench as signoff runs it, with the characteriser's header for the typical corner.
 
     The own cell's layout is dated layout_age seconds before its netlist, a negative age after it.
@@ -70,8 +90,8 @@ def failure(done):
 
 
 @pytest.fixture(scope="module")
-def plain(tmp_path_factory):
-    return figures(run_bench(tmp_path_factory.mktemp("plain"), *PAIR))
+def plain(tmp_path_factory, extracted):
+    return figures(run_bench(tmp_path_factory.mktemp("plain"), *PAIR, netlists=extracted))
 
 
 # HAND CALCULATION
@@ -109,8 +129,8 @@ def hand_capacitance(netlist):
 
 
 @pytest.mark.parametrize("side,cell", [("own", PAIR[0]), ("kit", PAIR[1])])
-def test_hand_calculation(plain, side, cell):
-    hand = hand_capacitance(CASES / f"{cell}.spice")
+def test_hand_calculation(plain, extracted, side, cell):
+    hand = hand_capacitance(extracted / f"{cell}.spice")
     measured = plain[f"cin_{side}"]
     print(f"{cell}: bench {measured * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF, {100 * measured / hand:.1f} %")
     assert HAND_SHARE[0] < measured / hand < HAND_SHARE[1]
@@ -121,8 +141,8 @@ def test_ratio(plain):
 
 
 # ONE MORE CAPACITOR ON THE OWN CELL
-def test_extra_capacitor(plain, tmp_path):
-    loaded = figures(run_bench(tmp_path, *PAIR, given=CASES / "inv_x1_extra_capacitor.spice"))
+def test_extra_capacitor(plain, extracted, tmp_path):
+    loaded = figures(run_bench(tmp_path, *PAIR, netlists=extracted, given=extracted / "loaded" / "inv_x1.spice"))
     added = loaded["cin_own"] - plain["cin_own"]
     print(f"cin_own up by {added * 1e15:.4f} fF, ratio {plain['ratio']:.4f} to {loaded['ratio']:.4f}")
     assert added == pytest.approx(EXTRA_CAPACITOR, rel=EXTRA_LIMIT)
@@ -130,26 +150,27 @@ def test_extra_capacitor(plain, tmp_path):
     assert loaded["ratio"] > plain["ratio"]
 
 
-def test_own_cell_from_the_extracted_folder(plain, tmp_path):
+def test_own_cell_from_the_extracted_folder(plain, extracted, tmp_path):
     """Where the given netlist holds the kit cell only, the own cell comes from the extracted folder."""
-    measured = figures(run_bench(tmp_path, *PAIR, given=CASES / "sg13g2_inv_1.spice"))
+    measured = figures(run_bench(tmp_path, *PAIR, netlists=extracted, given=extracted / "sg13g2_inv_1.spice"))
     assert measured == pytest.approx(plain, rel=1e-6)
 
 
-def test_extraction_older_than_the_layout(tmp_path):
-    message = failure(run_bench(tmp_path, *PAIR, given=CASES / "sg13g2_inv_1.spice", layout_age=-60))
+def test_extraction_older_than_the_layout(extracted, tmp_path):
+    message = failure(run_bench(tmp_path, *PAIR, netlists=extracted, given=extracted / "sg13g2_inv_1.spice",
+                                layout_age=-60))
     assert re.fullmatch(r"input_capacitance: .*inv_x1\.spice is older than .*inv_x1\.gds; run signoff extract again",
                         message)
 
 
 # FAILING RUNS
 @pytest.mark.parametrize("absent", PAIR)
-def test_missing_netlist(tmp_path, absent):
+def test_missing_netlist(extracted, tmp_path, absent):
     netlists = tmp_path / "extracted"
     netlists.mkdir()
     for cell in PAIR:
         if cell != absent:
-            (netlists / f"{cell}.spice").write_text((CASES / f"{cell}.spice").read_text())
+            (netlists / f"{cell}.spice").write_text((extracted / f"{cell}.spice").read_text())
     message = failure(run_bench(tmp_path, *PAIR, netlists=netlists))
     assert message == f"input_capacitance: no extracted netlist {netlists}/{absent}.spice; run signoff extract first"
 
@@ -159,12 +180,12 @@ def test_missing_netlist(tmp_path, absent):
     ("binary", r".*/inv_x1\.spice is not a SPICE netlist"),
     ("no subcircuit", r".*/inv_x1\.spice has no subcircuit inv_x1"),
 ], ids=["truncated", "binary", "no subcircuit"])
-def test_garbled_netlist(tmp_path, garbling, says):
+def test_garbled_netlist(extracted, tmp_path, garbling, says):
     netlists = tmp_path / "extracted"
     netlists.mkdir()
-    (netlists / "sg13g2_inv_1.spice").write_text((CASES / "sg13g2_inv_1.spice").read_text())
+    (netlists / "sg13g2_inv_1.spice").write_text((extracted / "sg13g2_inv_1.spice").read_text())
     own = netlists / "inv_x1.spice"
-    text = (CASES / "inv_x1.spice").read_text()
+    text = (extracted / "inv_x1.spice").read_text()
     if garbling == "truncated":
         own.write_text(text[:text.index("pd=2.92u")])
     elif garbling == "binary":
@@ -186,9 +207,9 @@ CHARGES = ["RESULT own rise -4.1E-15", "RESULT own fall 4.1E-15", "RESULT kit ri
     ([*CHARGES[:3], "RESULT kit fall 0"], "the kit cell's input drew 3.7e-15 C rising and 0 C falling, where both "
                                           "must be positive"),
 ], ids=["unparsed", "missing", "nan", "error", "empty window"])
-def test_garbled_output(tmp_path, printed, says):
+def test_garbled_output(extracted, tmp_path, printed, says):
     fake = tmp_path / "fake_ngspice"
     fake.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in printed))
     fake.chmod(0o755)
-    message = failure(run_bench(tmp_path, *PAIR, ngspice=str(fake)))
+    message = failure(run_bench(tmp_path, *PAIR, netlists=extracted, ngspice=str(fake)))
     assert message.startswith(f"input_capacitance: {says}")
