@@ -31,9 +31,9 @@ TIMED = TIMEFORMAT="time: $@ %R s wall, %U s user, %S s system"; time
 
 KIT_LEF = $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-# The platform sets the site, the ties and the smallest buffer unconditionally, so a block names ours here
-ORFS_OWN := PLACE_SITE=MesoSite TIEHI_CELL_AND_PORT='tiehi L_HI' TIELO_CELL_AND_PORT='tielo L_LO' \
-            MIN_BUF_CELL_AND_PORTS='buf_x8 A X'
+# The platform sets the site, the ties and the smallest buffer unconditionally, so a block names ours here,
+# the buffer with the block
+ORFS_OWN := PLACE_SITE=MesoSite TIEHI_CELL_AND_PORT='tiehi L_HI' TIELO_CELL_AND_PORT='tielo L_LO'
 
 # KIT GUARD: STOP BEFORE ANYTHING IS WRITTEN
 ifneq ($(PDK),$(KIT))
@@ -104,21 +104,22 @@ views: models
 	rm -rf views/lib && mkdir -p views/lib && cp $(CORNERS:%=$(LIB)/mesoring_%.lib) $(CORNERS:%=$(LIB)/mesoring_drives_%.lib) views/lib/
 
 # BLOCKS
-# The flow's own Makefile is not safe under -j, so it runs one stage at a time with NUM_CORES threads
-sampler: models
+# The flow's own Makefile is not safe under -j, so it runs one stage at a time with NUM_CORES threads.
+# $(1) is the block's folder under flow/, $(2) its test, $(3) more flow variables.
+define orfs_block
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
-	rm -rf $(BUILD)/sampler
-	$(TIMED) $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/sampler/config.mk \
-	  WORK_HOME=$(CURDIR)/$(BUILD)/sampler NUM_CORES=$(JOBS) $(ORFS_OWN)
-	$(PYTHON) -m pytest -q tests/built/test_sampler.py
+	rm -rf $(BUILD)/$(1)
+	$(TIMED) $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/$(1)/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BUILD)/$(1) NUM_CORES=$(JOBS) $(ORFS_OWN) $(3)
+	$(PYTHON) -m pytest -q tests/built/$(2)
+endef
+
+sampler: models
+	$(call orfs_block,sampler,test_sampler.py,MIN_BUF_CELL_AND_PORTS='buf_x8 A X')
 
 # The second drives get a block of their own, with buf_x2 as the smallest buffer
 drives-block: models
-	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME=$(FLOW_HOME) holds no OpenROAD-flow-scripts Makefile" >&2; exit 1; }
-	rm -rf $(BUILD)/drives
-	$(TIMED) $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/drives/config.mk \
-	  WORK_HOME=$(CURDIR)/$(BUILD)/drives NUM_CORES=$(JOBS) $(ORFS_OWN) MIN_BUF_CELL_AND_PORTS='buf_x2 A X'
-	$(PYTHON) -m pytest -q tests/built/test_drives_block.py
+	$(call orfs_block,drives,test_drives_block.py,MIN_BUF_CELL_AND_PORTS='buf_x2 A X')
 
 # DATASHEET: make datasheet writes the committed one, and CI builds one from its own run to test the generator
 DATASHEET_RUN ?= make PDK=$(KIT) models in the working tree of commit $(shell git rev-parse --short HEAD)

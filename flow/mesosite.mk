@@ -2,6 +2,7 @@ MESORING := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 VIEWS := $(MESORING)/build/views
 
 export PLATFORM = ihp-sg13g2
+export SDC_FILE = $(MESORING)/flow/virtual_clock.sdc
 
 # OWN VIEWS BESIDE THE KIT'S
 export ADDITIONAL_LEFS = $(VIEWS)/lef/mesoring_sites.lef $(filter-out %/mesoring_sites.lef,$(wildcard $(VIEWS)/lef/*.lef))
@@ -16,7 +17,7 @@ export FILL_CELLS = fill
 export DIE_AREA = 0 0 49.92 40.32
 export CORE_AREA = 4.80 5.04 45.12 35.28
 export MAKE_TRACKS = $(MESORING)/flow/make_tracks.tcl
-export PDN_TCL = $(MESORING)/flow/sampler/pdn.tcl
-export PRE_FLOORPLAN_TCL = $(MESORING)/flow/sampler/dont_touch.tcl
+export PDN_TCL = $(MESORING)/flow/pdn.tcl
+export PRE_FLOORPLAN_TCL = $(MESORING)/flow/dont_touch.tcl
 export PLACE_DENSITY = 0.50
 export SKIP_CTS_REPAIR_TIMING = 1

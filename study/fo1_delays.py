@@ -11,7 +11,6 @@ from mesoring.datasheet.figures import PAIRS
 from mesoring.liberty import interpolate, read
 
 
-
 def delays(cell, slew, load):
     (arc,) = cell["arcs"]
     return tuple(interpolate(arc["tables"][kind], slew, load) * 1000 for kind in ("cell_rise", "cell_fall"))

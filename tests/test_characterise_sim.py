@@ -1,11 +1,11 @@
 import re
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from drawing import garbage
+from extraction import signoff_extract
 from mesoring import kit
 from mesoring.characterise import CharacteriseError
 from mesoring.characterise import grid
@@ -15,7 +15,6 @@ from mesoring.characterise.run import plan, simulate
 from mesoring.characterise.tables import arc_tables, build
 from mesoring.liberty import read
 
-ROOT = Path(__file__).resolve().parent.parent
 CORNER = CORNERS["typ_1p20V_27C"]
 CELL = OWN["inv_x1"]
 SLEW = grid.SLEWS[grid.STATED_SLEW]  # ns
@@ -34,17 +33,8 @@ def relative(value, reference):
 # EXTRACTED NETLISTS
 @pytest.fixture(scope="session")
 def netlists(tmp_path_factory):
-    layout = ROOT / "build" / "gds" / "inv_x1.gds"
-    if not layout.is_file():
-        pytest.fail(f"{layout} is missing; run make PDK=ihp-sg13g2 cells first")
-    folder = tmp_path_factory.mktemp("extracted")
-    logs = tmp_path_factory.mktemp("signoff")
-    for config, name in (("signoff/mesoring.toml", "inv_x1"), ("signoff/kit_twins.toml", FLOP)):
-        done = subprocess.run(["signoff", "extract", config, name, "--to", str(folder), "--out", str(logs / name)],
-                              cwd=ROOT, capture_output=True, text=True, timeout=300)
-        if done.returncode != 0 or not (folder / f"{name}.spice").is_file():
-            pytest.fail(f"signoff extract of {name} failed:\n{done.stdout}{done.stderr}")
-    return folder
+    return signoff_extract(tmp_path_factory.mktemp("extracted"), tmp_path_factory.mktemp("signoff"),
+                           (("signoff/mesoring.toml", "inv_x1"), ("signoff/kit_twins.toml", FLOP)))
 
 
 # CHARACTERISER RUNS

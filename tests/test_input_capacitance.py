@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from drawing import garbage
+from extraction import signoff_extract
 from mesoring import kit
 from mesoring.characterise import deck
 from mesoring.characterise.corners import CORNERS
@@ -34,16 +35,8 @@ UNMOVED_LIMIT = 1e-3
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
     """inv_x1 and sg13g2_inv_1 as signoff extracts them, and inv_x1 with one more capacitor on A."""
-    layout = ROOT / "build" / "gds" / "inv_x1.gds"
-    if not layout.is_file():
-        pytest.fail(f"{layout} is missing; run make PDK=ihp-sg13g2 cells first")
-    folder = tmp_path_factory.mktemp("extracted")
-    logs = tmp_path_factory.mktemp("signoff")
-    for config, name in (("signoff/mesoring.toml", PAIR[0]), ("signoff/kit_twins.toml", PAIR[1])):
-        done = subprocess.run(["signoff", "extract", config, name, "--to", str(folder), "--out", str(logs / name)],
-                              cwd=ROOT, capture_output=True, text=True, timeout=300)
-        if done.returncode != 0 or not (folder / f"{name}.spice").is_file():
-            pytest.fail(f"signoff extract of {name} failed:\n{done.stdout}{done.stderr}")
+    folder = signoff_extract(tmp_path_factory.mktemp("extracted"), tmp_path_factory.mktemp("signoff"),
+                             (("signoff/mesoring.toml", PAIR[0]), ("signoff/kit_twins.toml", PAIR[1])))
     text = (folder / f"{PAIR[0]}.spice").read_text()
     extra = folder / "loaded" / f"{PAIR[0]}.spice"
     extra.parent.mkdir()

@@ -116,23 +116,20 @@ def test_lef_size_is_whole_sites(name, designs):
     assert f"SIZE {design.width / 1000:g} BY 5.04 ;" in lef.lef(design)
 
 
-def test_buffer_devices(designs):
-    text = cdl.cdl(designs["buf_x8"])
-    assert ".SUBCKT buf_x8 X A VDD VSS" in text
-    assert "MN0 net1 A VSS sub! sg13_lv_nmos w=2.22u l=0.13u ng=3" in text
-    assert "MP1 X net1 VDD well sg13_lv_pmos w=8.96u l=0.13u ng=8" in text
-    text = cdl.cdl(designs["clkbuf_x16"])
-    assert "MP0 net1 A VDD well sg13_lv_pmos w=8u l=0.13u ng=5" in text
-    assert "MN1 X net1 VSS sub! sg13_lv_nmos w=11.84u l=0.13u ng=16" in text
-
-
-def test_second_buffer_devices(designs):
-    text = cdl.cdl(designs["buf_x2"])
-    assert "MN0 net1 A VSS sub! sg13_lv_nmos w=0.74u l=0.13u ng=1" in text
-    assert "MP1 X net1 VDD well sg13_lv_pmos w=2.24u l=0.13u ng=2" in text
-    text = cdl.cdl(designs["clkbuf_x4"])
-    assert "MP0 net1 A VDD well sg13_lv_pmos w=1.6u l=0.13u ng=1" in text
-    assert "MP1 X net1 VDD well sg13_lv_pmos w=6.4u l=0.13u ng=4" in text
+@pytest.mark.parametrize("name, lines", [
+    ("buf_x2", ["MN0 net1 A VSS sub! sg13_lv_nmos w=0.74u l=0.13u ng=1",
+                "MP1 X net1 VDD well sg13_lv_pmos w=2.24u l=0.13u ng=2"]),
+    ("buf_x8", [".SUBCKT buf_x8 X A VDD VSS", "MN0 net1 A VSS sub! sg13_lv_nmos w=2.22u l=0.13u ng=3",
+                "MP1 X net1 VDD well sg13_lv_pmos w=8.96u l=0.13u ng=8"]),
+    ("clkbuf_x4", ["MP0 net1 A VDD well sg13_lv_pmos w=1.6u l=0.13u ng=1",
+                   "MP1 X net1 VDD well sg13_lv_pmos w=6.4u l=0.13u ng=4"]),
+    ("clkbuf_x16", ["MP0 net1 A VDD well sg13_lv_pmos w=8u l=0.13u ng=5",
+                    "MN1 X net1 VSS sub! sg13_lv_nmos w=11.84u l=0.13u ng=16"]),
+])
+def test_buffer_devices(name, lines, designs):
+    text = cdl.cdl(designs[name])
+    for line in lines:
+        assert line in text
 
 
 def gate_contacts(design):

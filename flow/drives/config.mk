@@ -5,7 +5,6 @@ export DESIGN_NAME = drives
 
 # STRUCTURAL NETLIST OF OWN CELLS, NO SYNTHESIS
 export SYNTH_NETLIST_FILES = $(DRIVES)/drives.v
-export SDC_FILE = $(DRIVES)/constraint.sdc
 
 # THE CENTRAL LIBRARY HOLDS THE FILL
 export ADDITIONAL_TYP_LIBS = $(VIEWS)/lib/mesoring_typ_1p20V_27C.lib $(VIEWS)/lib/mesoring_drives_typ_1p20V_27C.lib

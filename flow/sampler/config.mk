@@ -5,7 +5,6 @@ export DESIGN_NAME = sampler
 
 # STRUCTURAL NETLIST OF OWN CELLS, NO SYNTHESIS
 export SYNTH_NETLIST_FILES = $(SAMPLER)/sampler.v
-export SDC_FILE = $(SAMPLER)/constraint.sdc
 
 export ADDITIONAL_TYP_LIBS = $(VIEWS)/lib/mesoring_typ_1p20V_27C.lib
 export ADDITIONAL_SLOW_LIBS = $(VIEWS)/lib/mesoring_slow_1p08V_125C.lib

@@ -30,6 +30,11 @@ def pin_track(design, low, high, centre):
     return min(tracks, key=lambda x: (abs(x - centre), -x))
 
 
+def track_from(x):
+    """The first Metal2 track at or right of x."""
+    return -(-x // T.pin_pitch) * T.pin_pitch
+
+
 def centred(design, length):
     return (design.width - length) // 2 // rule("grid") * rule("grid")
 
@@ -171,14 +176,14 @@ def long_inverter(design, x0, drive):
     stage = draw_stage(design, x0, drive, contacts=[T.pin_pitch] + feeds)
 
     # INPUT: PIN ON THE FIRST TRACK, FEEDS ON THE VIA ROW
-    signal_pin(design, "A", "INPUT", T.pin_pitch, T.pin_pitch, T.pin_pitch)
     metal2_bar(design, [T.pin_pitch] + feeds, T.via_row)
+    signal_pin(design, "A", "INPUT", T.pin_pitch, T.pin_pitch, T.pin_pitch, landing=False)
 
     # OUTPUT: EVERY DRAIN ON A BAR ONE PIN LENGTH BELOW THE VIA ROW
     y = T.via_row - T.pin_length
     metal2_bar(design, stage.drains, y)
     centre = (stage.drains[0] + stage.drains[-1]) // 2
-    tracks = range(-(-stage.drains[0] // T.pin_pitch) * T.pin_pitch, stage.drains[-1] + 1, T.pin_pitch)
+    tracks = range(track_from(stage.drains[0]), stage.drains[-1] + 1, T.pin_pitch)
     if not tracks:
         raise ValueError(f"{design.name}: no Metal2 track over the drains")
     track = min(tracks, key=lambda x: (abs(x - centre), -x))
@@ -195,8 +200,7 @@ def lean_inverter(design, x0, drive):
         stage = draw_stage(design, x0, drive, contacts=[T.pin_pitch])
         output_pin(design, "Y", stage)
     else:
-        drain = FingerRow(x0, drive, T.nmos_bottom, T.nmos_width).column(1)
-        track = -(-drain // T.pin_pitch) * T.pin_pitch
+        track = track_from(FingerRow(x0, drive, T.nmos_bottom, T.nmos_width).column(1))
         draw_stage(design, x0, drive, contacts=[T.pin_pitch], drain_track=track)
         signal_pin(design, "Y", "OUTPUT", track, track, track)
     signal_pin(design, "A", "INPUT", T.pin_pitch, T.pin_pitch, T.pin_pitch)

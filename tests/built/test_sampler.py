@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from blocks import check_logic, check_pins, check_rows, read_block
+from blocks import check_logic, check_masters, check_pins, check_rows, read_block
 
 FINAL = "build/sampler/results/ihp-sg13g2/sampler/base/6_final.odb"
 
@@ -15,8 +15,7 @@ def final(root, tmp_path_factory):
 def test_masters_are_the_row_cells(root, final):
     """Design review R4: every row cell is used, and no kit cell or inserted buffer is."""
     cells = tomllib.loads((root / "signoff/mesoring.toml").read_text())["library"]["cells"]
-    masters = {master for master, _ in final[1].values()}
-    assert masters == set(cells)
+    check_masters({master for master, _ in final[1].values()}, cells)
 
 
 def test_logic_is_the_netlist_unchanged(root, final):

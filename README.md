@@ -117,7 +117,7 @@ ihp-sg13g2 platform, with our LEF, Liberty and GDS merged in. The block is built
   dont_touch before the floorplan (after the supply pins are connected), so that no repair step removes,
   resizes or buffers the chains. The block has only a virtual clock, so there is no clock tree.
 - `flow/make_tracks.tcl` puts Metal2 on the kit's 0.48 um pitch from offset 0 and Metal1 on 0.42 um, and
-  `flow/sampler/pdn.tcl` runs Metal1 rails on the 5.04 um rows, tied by two Metal4 straps a net.
+  `flow/pdn.tcl` runs Metal1 rails on the 5.04 um rows, tied by two Metal4 straps a net.
 - The die is 49.92 um by 40.32 um, with the core on the track grid.
 
 `tests/built/test_sampler.py` compares the masters and instances of `6_final.odb` with the row-cell list and
@@ -126,8 +126,9 @@ in `signoff/mesoring.toml` runs the kit's DRC and an LVS on the block's GDS.
 
 The drives block (`flow/drives/`, `make PDK=ihp-sg13g2 drives-block`) is the same flow on 16 instances of
 the second drives (an inverter chain inv_x2, inv_x8, inv_x16 into four inv_x8, a buf_x2 chain, and two
-clkbuf_x4 driving four inv_x2), with the sampler's die, tracks, PDN and dont_touch script, both Liberty
-files and `buf_x2` as the smallest buffer. It is filled with the central `fill`, so `signoff/drives.toml`
+clkbuf_x4 driving four inv_x2). It shares the sampler's settings in `flow/mesosite.mk` (die, tracks,
+`flow/pdn.tcl`, `flow/dont_touch.tcl` and the virtual clock of `flow/virtual_clock.sdc`), and adds both
+Liberty files and `buf_x2` as the smallest buffer. It is filled with the central `fill`, so `signoff/drives.toml`
 lists fill as a `[[cell]]`, which signoff's block LVS needs. `tests/built/test_drives_block.py` holds its
 masters to the five cells and fill.
 
