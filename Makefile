@@ -103,7 +103,7 @@ hot: extract
 
 # committed copies; the 150 C Liberty stays out, because CI does not build it
 views: models rings
-	rm -rf views/rings && mkdir -p views/rings && cp $(RINGS:%=$(BUILD)/rings/%/%.lef) views/rings/
+	rm -rf views/rings && mkdir -p views/rings && cp $(foreach ring,$(RINGS),$(BUILD)/rings/$(ring)/$(ring).lef) views/rings/
 	for folder in cdl lef verilog; do \
 	  rm -rf views/$$folder && mkdir -p views/$$folder && cp $(BUILD)/views/$$folder/* views/$$folder/; \
 	done
@@ -169,9 +169,9 @@ ring-bench-test: rings models
 	$(TIMED) $(PYTHON) -m pytest -q tests/built/test_ring_bench.py
 
 # inter-cell wire of every stage net: the flat ring's extraction less the cells' own (build/rings/RING_wires.csv)
-ring-wires: rings extract
+ring-wires: rings models
 	signoff extract signoff/rings.toml -j $(JOBS) --out $(BUILD)/ring_wires
-	$(TIMED) $(PYTHON) -m mesoring wires --out $(BUILD)/rings $(RINGS)
+	$(TIMED) $(PYTHON) -m mesoring wires --out $(BUILD)/rings --liberty $(LIB) $(RINGS)
 
 # DATASHEET: make datasheet writes the committed one, and CI builds one from its own run to test the generator
 DATASHEET_RUN ?= make PDK=$(KIT) models in the working tree of commit $(shell git rev-parse --short HEAD)

@@ -2,8 +2,8 @@ Design review
 =============
 
 A first review of the plan, before any layout was drawn, looked at normal operation, at limits and
-errors, and at budgets. A second review of the plan followed, and a third one of the rings, the chain, the
-chip and CI. Each row below gives the failing case, the fix that
+errors, and at budgets. A second review of the plan followed, a third one of the rings, the chain, the
+chip and CI, and a fourth one of the shift chain and its place in the chip. Each row below gives the failing case, the fix that
 the plan now carries, and what covers it. Where the part is not built yet, the row names the pending
 row that holds it open.
 
@@ -136,8 +136,10 @@ shown by the shortest simulation when the part is built.
        wire capacitance is bounded and reported.
      - ``mesoring ring`` writes one placement script for ring and twin from one instance list, with the
        same rows, stage order, fold and turn of each cell (``tests/test_ring.py``). ``make ring-wires``
-       reports every stage net's wire for both (``doc/study.rst``). The ratio itself waits for the
-       prediction (``testchip:ring:ratio``).
+       reports every stage net's wire for both and fails unless, for every drive, the own ring's wire less
+       the twin's, summed over the loop, lies within 5 % of the twin loop's switched capacitance at typ
+       (``tests/test_wires.py``). It ranges from -4.5 % (x1) to +1.5 % (x16), in ``doc/study.rst``. The
+       ratio itself waits for the prediction (``testchip:ring:ratio``).
    * - S2
      - The chip may place the ring netlists flat, so the fabricated rings are not the simulated ones.
      - The chip instantiates each signed-off ring layout as a fixed hard macro, with no cell or route
@@ -221,7 +223,7 @@ netlists, with a probe of 40 simulated rings.
        reads as unmatched routing.
      - A stage is loaded by the next pins plus the inter-cell wire only, the flat net's capacitance less
        what the cells' own netlists put on their pins. The wire report uses the same figure.
-     - ``mesoring/wires.py`` (``make ring-wires``), with ``tests/test_wires.py``: a netlist joined from
+     - ``mesoring/rings/wires.py`` (``make ring-wires``), with ``tests/test_wires.py``: a netlist joined from
        the cells' own netlists gives 0 on every net, and two inv_x1 abutted with a 0.96 um Metal2 jumper,
        extracted at test time, give 0 within 0.1 fF. The prediction that is to use the figure waits for
        the next issue (``testchip:ring:prediction``).
@@ -247,3 +249,45 @@ netlists, with a probe of 40 simulated rings.
      - ``tests/test_ring.py::test_every_ring_has_n_odd_stages`` (one NAND2 in every ring), and the
        ``nand_rise``, ``nand_fall`` and ``inverter_period`` figures of every ring bench. The ratio for
        the inverters alone waits for the study (``testchip:ring:ratio``).
+
+Fourth review
+-------------
+
+One reviewer read the plan's shift chain, its locked specification and signoff's block checks against the
+built library's Liberty, the kit's Liberty and the flow's clock tree script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - The chip's 14 pads have none for the chain's update input. Tied low, every ring enable stays off
+       and both output selects sit on input 0. Tied high, every shift toggles the enables and selects,
+       which the update stage exists to prevent.
+     - An update pad, 15 of the 16 places.
+     - Not built. The chip issue holds it (``chip:*``, ``testchip:top:gds``).
+   * - U2
+     - The kit's Liberty for sg13g2_buf_16 and sg13g2_buf_4 is 8 to 13 % slower than our
+       characterisation of the same cells from their layout, so a tree of our buffers timed against it
+       would read 3 to 8 % faster than the kit's.
+     - The study times both routed trees in OpenSTA with our Liberty and the twin characterisation, at
+       our corners. The kit's Liberty stays where signoff judges the twin.
+     - Not built. The clock tree issue holds it (``study:table:clock_tree``).
+   * - U3
+     - Our Liberty had no ``default_max_fanout``, so the tree builder bounded our clock buffers only at
+       the leaves, and neither the flow's repair nor signoff's electrical check saw a limit on our pins.
+     - Our Liberty carries the kit's library defaults, ``default_max_fanout`` among them. The chain's SDC
+       sets the limit too, and ``CTS_BUF_DISTANCE`` is set for the root.
+     - The characteriser copies ``default_cell_leakage_power``, ``default_fanout_load``,
+       ``default_inout_pin_cap``, ``default_input_pin_cap``, ``default_leakage_power_density``,
+       ``default_max_capacitance``, ``default_max_fanout`` and ``default_output_pin_cap`` from the kit's
+       Liberty of the same corner when it writes ours (the 150 C file from the kit's 125 C one, which
+       has the same process and supply), and stops where one is missing or not a number
+       (``tests/test_characterise.py``). Every committed Liberty holds the kit's ``default_max_fanout``.
+       The wire-load defaults are left out, because they act only through ``wire_load`` groups, which our
+       Liberty has none of, and the flows here estimate wires from placement. The SDC and the root
+       distance wait for the chain issue (``shift_chain:*``).

@@ -103,6 +103,8 @@ def main(argv=None):
     wires.add_argument("--extracted", type=Path, default=Path("build/extracted"), help="folder of RING.spice")
     wires.add_argument("--cells", type=Path, help="folder of the cells' CELL.spice (default: --extracted)")
     wires.add_argument("--out", type=Path, default=Path("build/rings"))
+    wires.add_argument("--liberty", type=Path, default=Path("build/views/lib"),
+                       help="folder of the Liberty files and the flip-flop's clock pin, at typ")
     wires.add_argument("names", nargs="*", help="rings; all ten when none is given")
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
     args = parser.parse_args(argv)
@@ -118,26 +120,23 @@ def dispatch(args):
     if args.command == "cells":
         build_cells(args.build, args.names)
     elif args.command == "ring":
-        from . import ring
+        from .rings import ring
         try:
             written = ring.write(args.names or ring.all_names(), args.rtl, args.build, args.lef, args.cdl)
         except ring.RingError as error:
             raise SystemExit(f"mesoring ring: {error}") from None
         print("\n".join(written))
     elif args.command == "wires":
-        from . import ring, wires
-        try:
-            print(wires.report(args.names or ring.all_names(), args.extracted, args.out, args.cells))
-        except (wires.WireError, ring.RingError) as error:
-            raise SystemExit(f"mesoring wires: {error}") from None
+        from .rings import wires
+        return wires.run(args.names, args.extracted, args.out, args.cells, args.liberty)
     elif args.command == "ring-check":
-        from . import ringcheck
+        from .checks import ringcheck
         return ringcheck.main(args.layouts, args.work)
     elif args.command == "hybrid-drc":
-        from . import hybrid
+        from .checks import hybrid
         return hybrid.main(args.layouts, args.work)
     elif args.command == "tap-lvs":
-        from . import taplvs
+        from .checks import taplvs
         return taplvs.main(args.layouts, args.cdl, args.work)
     elif args.command == "views":
         write_verilog(args.build, args.liberty, args.names)
@@ -148,7 +147,7 @@ def dispatch(args):
         from .characterise import writer
         print(f"wrote {writer.clock_report(args.cache, args.corners, args.out)}")
     elif args.command == "datasheet":
-        from . import datasheet
+        from .analysis import datasheet
         return datasheet.main(args)
     elif args.command == "liberty":
         from .characterise import writer

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
@@ -42,6 +43,35 @@ def read(path, reader=None):
     except LibertyParserError as error:
         raise LibertyError(f"liberty: {path}: {parse_failure(error)}") from None
     return (reader or Reader)(path).library(library)
+
+
+def library_defaults(path):
+    """The library group's default_* attributes, as written, from the header ahead of the first cell."""
+    path = Path(path)
+    try:
+        source = path.read_text(encoding="latin-1")
+    except FileNotFoundError:
+        raise LibertyError(f"liberty: {path}: no such file") from None
+    except OSError as error:
+        raise LibertyError(f"liberty: {path}: cannot be read ({error.strerror})") from None
+
+    # The kit's files hold some 1.7 MB of cells, so only the header is parsed
+    first_cell = re.search(r"^\s*cell\s*\(", source, re.M)
+    if not first_cell:
+        raise LibertyError(f"liberty: {path}: no cell group, so no library header can be told apart")
+    try:
+        library = parse_liberty(source[:first_cell.start()] + "\n}\n")
+    except LibertyParserError as error:
+        raise LibertyError(f"liberty: {path}: {parse_failure(error)}") from None
+    if library.group_name != "library":
+        raise LibertyError(f"liberty: {path}: the top group is {library.group_name}, not library")
+    found = {}
+    for attribute in library.attributes:
+        if attribute.name.startswith("default_"):
+            if attribute.name in found:
+                raise LibertyError(f"liberty: {path}: library gives {attribute.name} twice")
+            found[attribute.name] = text(attribute.value)
+    return found
 
 
 def parse_failure(error):

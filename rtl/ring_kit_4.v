@@ -1,4 +1,4 @@
-// ring_kit_4: written by mesoring ring from its instance list; edit mesoring/ring.py instead
+// ring_kit_4: written by mesoring ring from its instance list; edit mesoring/rings/ring.py instead
 module ring_kit_4 (EN, OUT);
   input EN;
   output OUT;

@@ -1,4 +1,4 @@
-// ring_x16: written by mesoring ring from its instance list; edit mesoring/ring.py instead
+// ring_x16: written by mesoring ring from its instance list; edit mesoring/rings/ring.py instead
 module ring_x16 (EN, OUT);
   input EN;
   output OUT;

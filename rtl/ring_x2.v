@@ -1,4 +1,4 @@
-// ring_x2: written by mesoring ring from its instance list; edit mesoring/ring.py instead
+// ring_x2: written by mesoring ring from its instance list; edit mesoring/rings/ring.py instead
 module ring_x2 (EN, OUT);
   input EN;
   output OUT;

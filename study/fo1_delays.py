@@ -7,7 +7,7 @@ from mesoring import kit
 from mesoring.characterise.cells import OWN, TWINS
 from mesoring.characterise.corners import CI_CORNERS, KIT_LIBERTY
 from mesoring.characterise.grid import FANOUT_OF_ONE, SLEWS, STATED_SLEW
-from mesoring.datasheet.figures import PAIRS
+from mesoring.analysis.datasheet.figures import PAIRS
 from mesoring.liberty import interpolate, read
 
 

@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from mesoring.ring import DRIVES
+from mesoring.rings.ring import DRIVES
 
 CORNERS = ("typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

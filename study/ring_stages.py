@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mesoring import ring as rings
+from mesoring.rings import ring as rings
 from mesoring.characterise import deck
 from mesoring.characterise.cells import subckt_ports
 from mesoring.characterise.corners import CORNERS

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from mesoring.characterise import deck
 from mesoring.characterise.corners import CORNERS
-from mesoring.ring import DIVIDER
+from mesoring.rings.ring import DIVIDER
 
 HERE = Path(__file__).resolve().parent
 MARGIN = 1.15  # run length over the estimate, so that the second rising edge of OUT is inside

@@ -215,6 +215,58 @@ def test_liberty_from_cache(tmp_path):
     assert lookup(power["fall_power"], *stated) < 0 < lookup(power["rise_power"], *stated)
 
 
+# LIBRARY DEFAULTS FROM THE KIT
+def kit_header(tmp_path, old, new):
+    source = writer.kit_liberty(CORNER).read_text(encoding="latin-1")
+    header = source[:source.index("\n  cell (")] + "\n  cell (x) {\n    area : 1;\n  }\n}\n"
+    assert old in header
+    path = tmp_path / "kit.lib"
+    path.write_text(header.replace(old, new))
+    return path
+
+
+def test_library_defaults_come_from_the_kit(tmp_path):
+    cache, netlists = make_folders(tmp_path)
+    kit_file = kit_header(tmp_path, "default_max_fanout : 8;", "default_max_fanout : 6;")
+    written = writer.write(["inv_x1"], CORNER, cache, [CASES / "inv_x1.lef"], "synthetic", tmp_path / "out.lib",
+                           netlists, kit_file).read_text()
+    assert "  default_max_fanout : 6;\n" in written
+    assert "  default_max_capacitance : 0.3;\n" in written
+    assert "default_wire_load" not in written
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("  default_max_fanout : 8;\n", "", "sets no default_max_fanout"),
+    ("default_max_fanout : 8;", "default_max_fanout : eight;", "default_max_fanout as 'eight', not a number"),
+    ("default_max_capacitance : 0.3;", "default_max_capacitance : ;", "default_max_capacitance as ';', not a number"),
+    ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,pf;", "not Liberty at line"),
+])
+def test_kit_defaults_missing_or_garbled(tmp_path, old, new, message):
+    cache, netlists = make_folders(tmp_path)
+    kit_file = kit_header(tmp_path, old, new)
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        writer.write(["inv_x1"], CORNER, cache, [CASES / "inv_x1.lef"], "synthetic", tmp_path / "out.lib", netlists,
+                     kit_file)
+
+
+def test_kit_liberty_absent(tmp_path):
+    cache, netlists = make_folders(tmp_path)
+    with pytest.raises(CharacteriseError, match="no such file"):
+        writer.write(["inv_x1"], CORNER, cache, [CASES / "inv_x1.lef"], "synthetic", tmp_path / "out.lib", netlists,
+                     tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("name", sorted(CORNERS))
+def test_committed_liberty_has_the_kit_fanout_limit(name):
+    kit_fanout = writer.kit_defaults(writer.kit_liberty(name))["default_max_fanout"]
+    files = sorted((ROOT / "views" / "lib").glob(f"*_{name}.lib"))
+    if name in CI_CORNERS:
+        assert len(files) == 2
+    for path in files:
+        found = re.findall(r"^  default_max_fanout : (\S+);$", path.read_text(), re.M)
+        assert found == [f"{kit_fanout:g}"], path.name
+
+
 def remove_cache(cache, netlists):
     run.cache_path(cache, "inv_x1", CORNER).unlink()
 

@@ -10,9 +10,9 @@ from drawing import garbage
 from mesoring.characterise import CharacteriseError
 from mesoring.characterise.cells import OWN, TWINS
 from mesoring.characterise.corners import CI_CORNERS
-from mesoring.datasheet import document, figures, generate, kit_lef, kit_liberty
-from mesoring.datasheet.figures import KIT, Absent, check_area, measure, ratio, rows
-from mesoring.datasheet.sources import DatasheetError, check_gds, lef_area, read_liberty, shown, unit_scale
+from mesoring.analysis.datasheet import document, figures, generate, kit_lef, kit_liberty
+from mesoring.analysis.datasheet.figures import KIT, Absent, check_area, measure, ratio, rows
+from mesoring.analysis.datasheet.sources import DatasheetError, check_gds, lef_area, read_liberty, shown, unit_scale
 from mesoring.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,7 +5,8 @@ import klayout.rdb as rdb
 import pytest
 
 from drawing import draw_case, load_cases, load_misses
-from mesoring import hybrid, template
+from mesoring import template
+from mesoring.checks import hybrid
 from mesoring.cells import catalogue
 
 CASES = load_cases("hybrid_drc")

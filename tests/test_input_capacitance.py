@@ -9,7 +9,8 @@ import pytest
 
 from drawing import garbage
 from extraction import signoff_extract
-from mesoring import kit, wires
+from mesoring import kit
+from mesoring.rings import wires
 from mesoring.characterise import deck
 from mesoring.characterise.corners import CORNERS
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from mesoring import ring
+from mesoring.rings import ring
 
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "build" / "views" / "lef"

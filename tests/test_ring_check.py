@@ -1,7 +1,7 @@
 import pytest
 
 from drawing import draw_case, load_cases, load_misses
-from mesoring import ringcheck
+from mesoring.checks import ringcheck
 from mesoring.cells import catalogue
 
 CASES = load_cases("ring_check")

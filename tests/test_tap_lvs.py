@@ -1,7 +1,7 @@
 import pytest
 
 from drawing import draw_case, load_cases, load_misses
-from mesoring import taplvs
+from mesoring.checks import taplvs
 from mesoring.cells import catalogue
 
 CASES = load_cases("tap_lvs")

@@ -6,10 +6,13 @@ import klayout.db as db
 import pytest
 
 from extraction import ROOT, signoff_extract
-from mesoring import kit, ring, wires
+from mesoring import kit
+from mesoring.rings import ring, wires
+from mesoring.rings.library import Library, LibraryError
 
 CASES = Path(__file__).resolve().parent / "cases" / "wires"
 HAND = CASES / "hand"
+LIBERTY = CASES / "liberty"
 PAIR = CASES / "pair"
 HAND_WIRES = {"s0": 1.0, "s1": 1.0, "s2": 1.0, "s3": 1.99, "s4": 1.0}  # fF, as ring_under.spice holds them
 INV_X1 = ROOT / "build" / "gds" / "inv_x1.gds"
@@ -199,20 +202,134 @@ def test_extracted_abutted_pair(pair, cells):
     assert middle.driver == "x1.Y" and middle.receivers == ["x2.A"]
 
 
-# TWICE THE MEDIAN
-@pytest.mark.parametrize("name,within", [("ring_under", True), ("ring_over", False)])
-def test_largest_against_twice_the_median(name, within):
+# LARGEST AND MEDIAN
+@pytest.mark.parametrize("name,ratio", [("ring_under", 1.99), ("ring_over", 2.01)])
+def test_largest_over_the_median(name, ratio):
     summary = wires.Summary("ring_test", wires.stage_wires(HAND / f"{name}.spice", hand_ring(), HAND))
     assert summary.median == pytest.approx(1.0)
     assert summary.largest.net == "s3"
-    assert summary.within is within
+    assert summary.ratio == pytest.approx(ratio)
 
 
-@pytest.mark.parametrize("values,within", [([1.0, 1.0, 2.0], True), ([1.0, 1.0, 2.001], False),
-                                           ([0.5, 1.0, 1.0, 3.0], False), ([2.0, 1.0, 1.5, 3.0], True)])
-def test_within_twice_median(values, within):
-    assert wires.within_twice_median(values) is within
-    assert wires.within_twice_median(values[::-1]) is within
+# LOOP SHARE
+def stages(values):
+    return [wire(f"s{index}", value) for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("difference,within", [(4.99, True), (5.01, False), (-4.99, True), (-5.01, False)])
+def test_loop_share_at_the_limit(difference, within):
+    twin = stages([1.0, 1.0, 1.0, 1.0])
+    own = stages([1.0, 1.0 + difference / 2, 1.0, 1.0 + difference / 2])
+    share = wires.loop_share(own, twin, 100.0)
+    assert share == pytest.approx(difference / 100)
+    assert wires.within_loop_limit(share) is within
+
+
+def test_loop_share_of_unequal_rings_in_both_orders():
+    small, large = stages([0.5, 0.5, 0.5]), stages([2.0, 0.5, 1.0])
+    assert wires.loop_share(large, small, 50.0) == pytest.approx(0.04)
+    assert wires.loop_share(small, large, 50.0) == pytest.approx(-0.04)
+    assert wires.loop_share(large[::-1], small, 50.0) == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("own,loop", [(stages([1.0, 1.0]), 50.0), (stages([1.0, 1.0, 1.0, 1.0]), 50.0),
+                                      (stages([1.0, 1.0, 1.0]), 0.0)])
+def test_loop_share_refuses(own, loop):
+    with pytest.raises(wires.WireError):
+        wires.loop_share(own, stages([1.0, 1.0, 1.0]), loop)
+
+
+def test_loop_capacitance_by_hand():
+    library = Library(LIBERTY, wires.LOOP_CORNER)
+    twin = ring.ring(1, False)
+    found = [wires.StageWire(net, "", [], 1.0, 0.0) for net in twin.stage_nets]
+    for item, (_, receivers) in zip(found, (wires.connections(twin, net) for net in twin.stage_nets)):
+        item.receivers = [f"{name}.{pin}" for name, _, pin in receivers]
+    # 21 nets of 1 fF, 20 inverter inputs of 2.9 fF, the clock pin's mean 2.1 fF and the NAND's B 3.6 fF
+    assert wires.loop_capacitance(twin, found, library) == pytest.approx(21 + 20 * 2.9 + 2.1 + 3.6)
+
+
+def drive(number, share):
+    return wires.DriveWires(number, stages([1.0 + share * 100]), stages([1.0]), 100.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_drive_outside_is_named(order, capsys):
+    pairs = [drive(1, -0.06), drive(2, 0.01), drive(4, 0.07)][::order]
+    text = wires.drive_table(pairs)
+    outside = [item.drive for item in pairs if not item.within]
+    assert sorted(outside) == [1, 4]
+    with pytest.raises(SystemExit, match="wire of x(1, x4|4, x1) lies outside 5 %"):
+        wires.judge(text, outside)
+    assert wires.judge(text, []) == 0
+    printed = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert ["1", "-5.00", "1.00", "100.0", "-6.00", "no", "-6.000", "s0"] in printed
+
+
+# WIRE FILES
+def write_wires(path, rows, header=",".join(wires.COLUMNS)):
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+def test_wire_file_read_back(tmp_path):
+    rows = stages([1.0, 2.5])
+    wires.write_csv(tmp_path / "ring.csv", rows)
+    found = wires.read_csv(tmp_path / "ring.csv")
+    assert [(item.net, item.receivers, item.wire_fF) for item in found] == [
+        ("s0", ["receiver.A"], pytest.approx(1.0)), ("s1", ["receiver.A"], pytest.approx(2.5))]
+
+
+@pytest.mark.parametrize("rows,header,message", [
+    (["s0,a.Y,b.A,2.0,1.0,1.0"], "net,driver,receivers,net_fF,cells_fF", "the header is not"),
+    (["s0,a.Y,b.A,2.0,one,1.0"], None, "ring.csv:2: a capacitance that is not a number"),
+    (["s0,a.Y,b.A,2.0,1.0"], None, "ring.csv:2: a capacitance that is not a number"),
+    (["s0,a.Y,b.A,2.0,1.0,1.0,9"], None, "ring.csv:2: not 6 fields"),
+    (["s0,a.Y,b.A,2.0,1.0,1.5"], None, "ring.csv:2: wire_fF is not net_fF less cells_fF"),
+    ([], None, "holds no stage nets"),
+])
+def test_garbled_wire_file(tmp_path, rows, header, message):
+    path = write_wires(tmp_path / "ring.csv", rows, header or ",".join(wires.COLUMNS))
+    with pytest.raises(wires.WireError, match=message):
+        wires.read_csv(path)
+
+
+def test_missing_wire_file(tmp_path):
+    wires.write_csv(tmp_path / "ring_x1_wires.csv", stages([1.0]))
+    with pytest.raises(wires.WireError, match="ring_kit_1_wires.csv is missing"):
+        wires.drive_wires(1, tmp_path, Library(LIBERTY, wires.LOOP_CORNER))
+
+
+# LIBERTY OF THE LOOP
+def copy_liberty(tmp_path, drop=None, change=None):
+    folder = tmp_path / "liberty"
+    folder.mkdir()
+    for source in LIBERTY.iterdir():
+        if source.name != drop:
+            text = source.read_text()
+            if change and source.name == change[0]:
+                text = text.replace(change[1], change[2])
+            (folder / source.name).write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("drop,change,message", [
+    ("kit_twins_typ_1p20V_27C.lib", None, "kit_twins_typ_1p20V_27C.lib: no such file"),
+    ("sg13g2_dfrbp_1_clock_typ_1p20V_27C.csv", None, "clock_typ_1p20V_27C.csv is missing"),
+    (None, ("sg13g2_dfrbp_1_clock_typ_1p20V_27C.csv", "2.2000", "two"), "holds no rise_fF and fall_fF numbers"),
+    (None, ("sg13g2_dfrbp_1_clock_typ_1p20V_27C.csv", "typ_1p20V_27C,", "fast_1p32V_m40C,"), "0 rows"),
+    (None, ("kit_twins_typ_1p20V_27C.lib", "cell (sg13g2_inv_1) {", "cell (sg13g2_inv_1) {{"), "not Liberty"),
+    (None, ("mesoring_drives_typ_1p20V_27C.lib", "cell (inv_x2)", "cell (inv_x1)"), "inv_x1 is also in"),
+])
+def test_loop_liberty_faults(tmp_path, drop, change, message):
+    with pytest.raises(LibraryError, match=message):
+        Library(copy_liberty(tmp_path, drop, change), wires.LOOP_CORNER)
+
+
+def test_loop_cell_without_liberty(tmp_path):
+    folder = copy_liberty(tmp_path, change=("kit_twins_typ_1p20V_27C.lib", "sg13g2_nand2_1", "sg13g2_nand2_2"))
+    with pytest.raises(LibraryError, match="no Liberty cell sg13g2_nand2_1 at typ_1p20V_27C"):
+        Library(folder, wires.LOOP_CORNER).pin_capacitance("sg13g2_nand2_1", "B")
 
 
 def test_largest_in_either_order():
@@ -316,7 +433,7 @@ def test_main_writes_csv_and_tables(tmp_path, capsys, cells):
         concatenate(result, cells, extracted / f"{name}.spice", {net: 1.0 for net in result.stage_nets} | extra)
 
     assert wires.main(["--extracted", str(extracted), "--cells", str(cells), "--out", str(tmp_path / "out"),
-                       "ring_x1", "ring_kit_1"]) == 0
+                       "--liberty", str(LIBERTY), "ring_x1", "ring_kit_1"]) == 0
     printed = capsys.readouterr().out
 
     with open(tmp_path / "out" / "ring_x1_wires.csv", newline="") as stream:
@@ -329,10 +446,26 @@ def test_main_writes_csv_and_tables(tmp_path, capsys, cells):
     assert float(rows[10]["wire_fF"]) == pytest.approx(1.5)
     assert float(rows[0]["net_fF"]) - float(rows[0]["cells_fF"]) == pytest.approx(4.0, abs=2e-4)
 
+    # own 24.5 fF of wire, twin 22 fF; the twin loop adds 20 inverter inputs, the clock pin and the NAND's B
+    with open(tmp_path / "out" / "ring_kit_1_wires.csv", newline="") as stream:
+        twin_nets = sum(float(row["net_fF"]) for row in csv.DictReader(stream))
+    loop = twin_nets + 20 * 2.9 + 2.1 + 3.6
     lines = [line.split() for line in printed.splitlines()]
-    assert ["ring_x1", "1.000", "4.000", "s0", "4.00", "no"] in lines
-    assert ["ring_kit_1", "1.000", "2.000", "s0", "2.00", "yes"] in lines
-    assert ["1", "1.167", "1.048", "2.000", "s0"] in lines
+    assert ["ring_x1", "1.000", "4.000", "s0", "4.00"] in lines
+    assert ["ring_kit_1", "1.000", "2.000", "s0", "2.00"] in lines
+    assert ["1", "24.50", "22.00", f"{loop:.1f}", f"{100 * 2.5 / loop:+.2f}", "yes", "2.000", "s0"] in lines
+
+
+def test_main_stops_on_a_drive_outside(tmp_path, capsys, cells):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for name, extra in {"ring_x1": 8.0, "ring_kit_1": 1.0}.items():
+        result = ring.ring(*ring.parse_name(name))
+        concatenate(result, cells, extracted / f"{name}.spice", {net: extra for net in result.stage_nets})
+    with pytest.raises(SystemExit, match="wire of x1 lies outside 5 %"):
+        wires.main(["--extracted", str(extracted), "--cells", str(cells), "--out", str(tmp_path / "out"),
+                    "--liberty", str(LIBERTY), "ring_x1", "ring_kit_1"])
+    assert "no" in capsys.readouterr().out.split()
 
 
 @pytest.mark.parametrize("first", ["s1", "s2"])

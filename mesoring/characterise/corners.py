@@ -30,6 +30,10 @@ KIT_LIBERTY = {
     "fast_1p32V_m40C": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
+# The kit has no 150 C Liberty, so the hot corner takes its library defaults from the file of the same
+# process and supply. The kit's defaults are the same in all three files above.
+KIT_DEFAULTS = {**KIT_LIBERTY, "slow_1p08V_150C": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
 
 def corner(name):
     if name not in CORNERS:

@@ -1,13 +1,23 @@
 import re
 from pathlib import Path
 
+from .. import kit
+from ..liberty import LibertyError, library_defaults
 from . import CharacteriseError, grid, tables
 from .cells import FLOP, cell as find_cell
-from .corners import corner as find_corner
+from .corners import KIT_DEFAULTS, corner as find_corner
 from .run import fresh, load
 
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER = ("rise_power", "fall_power")
+
+# Library defaults taken from the kit's Liberty of the corner. The wire-load defaults stay out, because
+# they act only through wire_load groups, which our Liberty has none of, and the flows here estimate
+# wires from placement. default_max_transition is ours, the top of our slew index.
+KIT_DEFAULT_NAMES = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
+                     "default_input_pin_cap", "default_leakage_power_density", "default_max_capacitance",
+                     "default_max_fanout")
+KIT_DEFAULT_NAMES_AFTER = ("default_output_pin_cap",)
 
 
 def lef_areas(paths):
@@ -142,7 +152,29 @@ def cell_group(entry, area):
     return lines
 
 
-def header(library, corner, entries):
+def kit_defaults(path):
+    """The kit's library defaults that ours repeats, by name, checked to be numbers."""
+    try:
+        found = library_defaults(path)
+    except LibertyError as error:
+        raise CharacteriseError(f"kit library defaults: {error}") from None
+    defaults = {}
+    for name in KIT_DEFAULT_NAMES + KIT_DEFAULT_NAMES_AFTER:
+        if name not in found:
+            raise CharacteriseError(f"kit library defaults: {path} sets no {name}")
+        try:
+            defaults[name] = float(found[name])
+        except ValueError:
+            raise CharacteriseError(f"kit library defaults: {path} gives {name} as {found[name]!r}, "
+                                    f"not a number") from None
+    return defaults
+
+
+def kit_liberty(corner_name):
+    return kit.stdcell_dir() / "lib" / KIT_DEFAULTS[corner_name]
+
+
+def header(library, corner, entries, defaults):
     slews = grid.SLEWS
     lines = [
         f"/* {library}: written by mesoring characterise (mesoring/characterise/writer.py) from ngspice runs",
@@ -155,15 +187,11 @@ def header(library, corner, entries):
         '  pulling_resistance_unit : "1kohm";',
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
-        "  default_cell_leakage_power : 0;",
-        "  default_fanout_load : 1;",
-        "  default_inout_pin_cap : 0.006;",
-        "  default_input_pin_cap : 0.006;",
-        "  default_leakage_power_density : 0;",
-        f"  default_max_transition : {number(max(slews))};",
-        "  default_output_pin_cap : 0;",
-        "  in_place_swap_mode : match_footprint;",
     ]
+    lines += [f"  {name} : {number(defaults[name])};" for name in KIT_DEFAULT_NAMES]
+    lines.append(f"  default_max_transition : {number(max(slews))};")
+    lines += [f"  {name} : {number(defaults[name])};" for name in KIT_DEFAULT_NAMES_AFTER]
+    lines.append("  in_place_swap_mode : match_footprint;")
     for edge in ("fall", "rise"):
         lines.append(f"  input_threshold_pct_{edge} : 50;")
     lines += ["  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};"]
@@ -187,9 +215,10 @@ def header(library, corner, entries):
     return lines
 
 
-def write(names, corner_name, cache, lefs, library, out, netlists):
+def write(names, corner_name, cache, lefs, library, out, netlists, kit_file=None):
     """Liberty of one corner from the cached results; nothing is simulated."""
     corner = find_corner(corner_name)
+    defaults = kit_defaults(kit_file or kit_liberty(corner_name))
     areas = lef_areas(lefs)
     entries = []
     for name in names:
@@ -202,7 +231,7 @@ def write(names, corner_name, cache, lefs, library, out, netlists):
             raise CharacteriseError(f"the characterisation of {name} at {corner_name} is older than its netlist "
                                     f"or its decks; run mesoring characterise again")
         entries.append(entry)
-    lines = header(library, corner, entries)
+    lines = header(library, corner, entries, defaults)
     for entry in entries:
         lines += cell_group(entry, areas[entry["cell"]])
     lines.append("}")

@@ -1,7 +1,7 @@
 import re
 
 from mesoring.characterise.corners import CI_CORNERS
-from mesoring.datasheet import DEFAULTS, compute
+from mesoring.analysis.datasheet import DEFAULTS, compute
 
 
 def test_whole_datasheet_from_the_build(root, tmp_path, monkeypatch):

@@ -11,7 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from extraction import signoff_extract  # noqa: E402
-from mesoring import liberty, wires
+from mesoring import liberty
+from mesoring.rings import wires
 from mesoring.characterise import deck
 from mesoring.characterise.corners import CORNERS
 

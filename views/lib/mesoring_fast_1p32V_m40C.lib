@@ -13,6 +13,8 @@ library (mesoring_fast_1p32V_m40C) {
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
   default_max_transition : 2.5074;
   default_output_pin_cap : 0;
   in_place_swap_mode : match_footprint;

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 TAPS = ("ptap1", "ntap1")
 HEADER = b"#%lvsdb-klayout"

@@ -2,10 +2,10 @@ import os
 import shlex
 from pathlib import Path
 
-from .. import kit
-from ..characterise.cells import OWN
-from ..characterise.corners import CI_CORNERS, KIT_LIBERTY, corner as find_corner
-from ..liberty import LibertyError
+from ... import kit
+from ...characterise.cells import OWN
+from ...characterise.corners import CI_CORNERS, KIT_LIBERTY, corner as find_corner
+from ...liberty import LibertyError
 from . import document, figures
 from .figures import KIT, OWN_FILES, OWN_PREFIXES, PAIRS, TWIN, Absent, check_area
 from .sources import DatasheetError, check_corner, check_gds, lef_area, read_liberty, shown

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import liberty
-from ..characterise import writer
-from ..liberty import LibertyError
+from ... import liberty
+from ...characterise import writer
+from ...liberty import LibertyError
 
 
 class DatasheetError(SystemExit):

@@ -2,8 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cells.inverter import DRIVES
-from .characterise.cells import FLOP, subckt_ports
+from ..cells.inverter import DRIVES
+from ..characterise.cells import FLOP, subckt_ports
 
 STAGES = 21  # N: NAND2 enable and N - 1 inverters
 DIVIDER = 7  # k toggle flip-flops
@@ -181,14 +181,14 @@ def lef_footprints(paths):
 
 def library_footprints(lef_folder):
     """The own cells' footprints from their LEF folder and the kit cells' from the kit's LEF."""
-    from . import kit
+    from .. import kit
     paths = sorted(Path(lef_folder).glob("*.lef")) + [kit.stdcell_dir() / "lef" / "sg13g2_stdcell.lef"]
     return lef_footprints(paths)
 
 
 # VIEWS
 def verilog(result):
-    lines = [f"// {result.name}: written by mesoring ring from its instance list; edit mesoring/ring.py instead",
+    lines = [f"// {result.name}: written by mesoring ring from its instance list; edit mesoring/rings/ring.py instead",
              f"module {result.name} (EN, OUT);",
              "  input EN;",
              "  output OUT;",
@@ -215,7 +215,7 @@ def subckt_text(path, name):
 
 
 def kit_schematic():
-    from . import kit
+    from .. import kit
     return kit.stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
 
 

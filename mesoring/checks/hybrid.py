@@ -5,8 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, lyrdb
-from .template import T
+from .. import kit
+from . import lyrdb
+from ..template import T
 
 # Kit cells of the CoreSite rows, left to right below our row and right to left above it
 KIT_ROW = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_nand2_1", "sg13g2_buf_4", "sg13g2_inv_4",

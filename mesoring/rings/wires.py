@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ring as rings
-from .cells.inverter import DRIVES
+from ..cells.inverter import DRIVES
+from .library import Library, LibraryError
 
 OUTPUTS = ("Y", "X", "Q", "Q_N")
 COLUMNS = ("net", "driver", "receivers", "net_fF", "cells_fF", "wire_fF")
@@ -18,6 +19,10 @@ VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa
 # each pin's fringe to the rails past the cell edge is shielded by the other pin, which is the same net.
 # The netlists of the next drive up put 0.3 fF more on every stage net, so more than 0.1 fF below zero is a fault.
 TOLERANCE = 0.1  # fF
+
+# Own less twin inter-cell wire over all stage nets, as a share of the twin loop's switched capacitance
+LOOP_LIMIT = 0.05
+LOOP_CORNER = "typ_1p20V_27C"
 
 
 class WireError(ValueError):
@@ -75,10 +80,6 @@ class Summary:
     @property
     def ratio(self):
         return ratio(self.largest.wire_fF, self.median)
-
-    @property
-    def within(self):
-        return within_twice_median([item.wire_fF for item in self.wires])
 
 
 # NETLIST READING
@@ -197,13 +198,6 @@ def ratio(numerator, denominator):
     return numerator / denominator if denominator > 0 else float("inf")
 
 
-def within_twice_median(wires):
-    """True when the largest of the wires (fF) is no more than twice their median."""
-    if not wires:
-        raise WireError("no wires to compare")
-    return max(wires) <= 2 * statistics.median(wires)
-
-
 def largest(wires):
     """The stage wire of most capacitance, the first in ring order on a tie."""
     if not wires:
@@ -228,10 +222,36 @@ def table(headings, rows):
     return "\n".join(lines)
 
 
+def read_csv(path):
+    """The stage wires of a RING_wires.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise WireError(f"{path} is missing; mesoring wires writes it")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if tuple(reader.fieldnames or ()) != COLUMNS:
+            raise WireError(f"{path}: the header is not {','.join(COLUMNS)}")
+        result = []
+        for number, row in enumerate(reader, 2):
+            try:
+                values = [float(row[key]) for key in ("net_fF", "cells_fF", "wire_fF")]
+            except (TypeError, ValueError):
+                raise WireError(f"{path}:{number}: a capacitance that is not a number") from None
+            if None in row.values() or None in row:
+                raise WireError(f"{path}:{number}: not {len(COLUMNS)} fields")
+            item = StageWire(row["net"], row["driver"], row["receivers"].split(), values[0], values[1])
+            if abs(item.wire_fF - values[2]) > 1e-3:
+                raise WireError(f"{path}:{number}: wire_fF is not net_fF less cells_fF")
+            result.append(item)
+    if not result:
+        raise WireError(f"{path} holds no stage nets")
+    return result
+
+
 def ring_table(summaries):
-    rows = [(item.ring, f"{item.median:.3f}", f"{item.largest.wire_fF:.3f}", item.largest.net, f"{item.ratio:.2f}",
-             "yes" if item.within else "no") for item in summaries]
-    return table(("Ring", "Median (fF)", "Largest (fF)", "Net", "Ratio", "Within 2x"), rows)
+    rows = [(item.ring, f"{item.median:.3f}", f"{item.largest.wire_fF:.3f}", item.largest.net, f"{item.ratio:.2f}")
+            for item in summaries]
+    return table(("Ring", "Median (fF)", "Largest (fF)", "Net", "Largest / median"), rows)
 
 
 def largest_difference(own, twin):
@@ -243,21 +263,75 @@ def largest_difference(own, twin):
     return item.net, item.wire_fF - twin_by_net[item.net]
 
 
-def drive_table(summaries):
-    by_name = {item.ring: item for item in summaries}
+# LOOP SHARE
+def loop_capacitance(ring, wires, library):
+    """Switched capacitance of the loop in fF: every stage net as extracted, and its receivers' pins."""
+    masters = {item.name: item.master for item in ring.instances}
+    total = 0.0
+    for item in wires:
+        total += item.net_fF
+        for receiver in item.receivers:
+            instance, _, pin = receiver.partition(".")
+            if instance not in masters:
+                raise WireError(f"{ring.name}: receiver {receiver} of {item.net} is no instance of the ring")
+            total += library.pin_capacitance(masters[instance], pin)
+    return total
+
+
+def loop_share(own, twin, twin_loop):
+    """Own less twin wire over every stage net, as a share of the twin's loop capacitance."""
+    twin_by_net = {item.net: item.wire_fF for item in twin}
+    if not own or set(twin_by_net) != {item.net for item in own} or len(own) != len(twin):
+        raise WireError("the ring and its twin do not have the same stage nets")
+    if twin_loop <= 0:
+        raise WireError(f"the twin's loop capacitance is {twin_loop} fF")
+    return sum(item.wire_fF - twin_by_net[item.net] for item in own) / twin_loop
+
+
+def within_loop_limit(share):
+    return abs(share) <= LOOP_LIMIT
+
+
+@dataclass
+class DriveWires:
+    drive: int
+    own: list
+    twin: list
+    twin_loop: float
+
+    @property
+    def share(self):
+        return loop_share(self.own, self.twin, self.twin_loop)
+
+    @property
+    def within(self):
+        return within_loop_limit(self.share)
+
+
+def drive_wires(drive, folder, library):
+    """The own and twin ring of a drive, from their wire files."""
+    own = read_csv(Path(folder) / f"{rings.ring_name(drive, True)}_wires.csv")
+    twin = read_csv(Path(folder) / f"{rings.ring_name(drive, False)}_wires.csv")
+    return DriveWires(drive, own, twin, loop_capacitance(rings.ring(drive, False), twin, library))
+
+
+def drive_table(pairs):
     rows = []
-    for drive in DRIVES:
-        own, twin = by_name.get(rings.ring_name(drive, True)), by_name.get(rings.ring_name(drive, False))
-        if own and twin:
-            net, difference = largest_difference(own.wires, twin.wires)
-            rows.append((str(drive), f"{statistics.mean(item.wire_fF for item in own.wires):.3f}",
-                         f"{statistics.mean(item.wire_fF for item in twin.wires):.3f}", f"{difference:.3f}", net))
-    headings = ("Drive", "Own mean (fF)", "Twin mean (fF)", "Largest own - twin (fF)", "Net")
-    return table(headings, rows) if rows else ""
+    for item in pairs:
+        net, difference = largest_difference(item.own, item.twin)
+        rows.append((str(item.drive), f"{sum(wire.wire_fF for wire in item.own):.2f}",
+                     f"{sum(wire.wire_fF for wire in item.twin):.2f}", f"{item.twin_loop:.1f}",
+                     f"{100 * item.share:+.2f}", "yes" if item.within else "no", f"{difference:.3f}", net))
+    headings = ("Drive", "Own wire (fF)", "Twin wire (fF)", "Twin loop (fF)", "Share (%)",
+                f"Within {100 * LOOP_LIMIT:g} %", "Largest own - twin (fF)", "Net")
+    return table(headings, rows)
 
 
-def report(names, extracted, out, cells=None):
-    """Writes out/RING_wires.csv for every ring and returns the summary tables."""
+def report(names, extracted, out, cells=None, liberty=None):
+    """Writes out/RING_wires.csv for every ring; returns the tables and the drives outside the loop limit.
+
+    The loop share is judged for every drive whose ring and twin are both named, from the files written.
+    """
     if not names:
         raise WireError("no rings given")
     summaries = []
@@ -268,7 +342,30 @@ def report(names, extracted, out, cells=None):
         Path(out).mkdir(parents=True, exist_ok=True)
         write_csv(Path(out) / f"{name}_wires.csv", wires)
         summaries.append(Summary(name, wires))
-    return "\n\n".join(text for text in (ring_table(summaries), drive_table(summaries)) if text)
+    drives = [drive for drive in DRIVES if {rings.ring_name(drive, True), rings.ring_name(drive, False)} <= set(names)]
+    pairs = []
+    if drives:
+        try:
+            library = Library(liberty or Path("build/views/lib"), LOOP_CORNER)
+        except LibraryError as error:
+            raise WireError(str(error)) from None
+        for drive in drives:
+            try:
+                pairs.append(drive_wires(drive, out, library))
+            except LibraryError as error:
+                raise WireError(str(error)) from None
+    text = "\n\n".join(part for part in (ring_table(summaries), drive_table(pairs) if pairs else "") if part)
+    return text, [item.drive for item in pairs if not item.within]
+
+
+def judge(text, outside):
+    """Prints the tables; a drive outside the loop limit stops the command."""
+    print(text)
+    if outside:
+        listed = ", ".join(f"x{drive}" for drive in outside)
+        raise SystemExit(f"mesoring wires: the own less twin wire of {listed} lies outside "
+                         f"{100 * LOOP_LIMIT:g} % of the twin loop's capacitance")
+    return 0
 
 
 def main(argv=None):
@@ -277,10 +374,16 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"), help="folder of RING.spice")
     parser.add_argument("--cells", type=Path, help="folder of CELL.spice (default: the --extracted folder)")
     parser.add_argument("--out", type=Path, default=Path("build/rings"), help="folder of RING_wires.csv")
+    parser.add_argument("--liberty", type=Path, default=Path("build/views/lib"),
+                        help="folder of the Liberty files and the flip-flop's clock pin")
     parser.add_argument("names", nargs="*", help="ring_xD and ring_kit_D; all ten when none is given")
     args = parser.parse_args(argv)
+    return run(args.names, args.extracted, args.out, args.cells, args.liberty)
+
+
+def run(names, extracted, out, cells, liberty):
     try:
-        print(report(args.names or rings.all_names(), args.extracted, args.out, args.cells))
+        found = report(names or rings.all_names(), extracted, out, cells, liberty)
     except (WireError, rings.RingError) as error:
         raise SystemExit(f"mesoring wires: {error}") from None
-    return 0
+    return judge(*found)

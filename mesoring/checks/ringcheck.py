@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import lyrdb
 
-DECK = Path(__file__).resolve().parent.parent / "rules" / "ring_check.lydrc"
+DECK = Path(__file__).resolve().parents[2] / "rules" / "ring_check.lydrc"
 RULES = ("ring.nmos", "ring.pmos", "ring.no_ptap", "ring.no_ntap", "ring.vss", "ring.vdd")
 
 

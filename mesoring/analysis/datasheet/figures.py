@@ -1,9 +1,9 @@
 import re
 from dataclasses import dataclass
 
-from ..characterise import grid
-from ..characterise.cells import OWN
-from ..liberty import LibertyError, interpolate
+from ...characterise import grid
+from ...characterise.cells import OWN
+from ...liberty import LibertyError, interpolate
 
 # own cell -> kit cell of equal drive
 PAIRS = {

@@ -1,0 +1,76 @@
+import csv
+from pathlib import Path
+
+from ..characterise.cells import FLOP
+from ..liberty import LibertyError, read
+
+# Our cells and the kit's, each as characterised here at the same corner
+LIBERTY_FILES = ("mesoring_{corner}.lib", "mesoring_drives_{corner}.lib", "kit_twins_{corner}.lib")
+CLOCK_FILE = FLOP + "_clock_{corner}.csv"
+UNITS = {"1pf": 1000.0, "1ff": 1.0}  # fF per unit
+
+
+class LibraryError(ValueError):
+    pass
+
+
+def read_cells(folder, corner):
+    """Every cell of the corner's Liberty files in folder, by name; a cell in two files is an error."""
+    cells = {}
+    for pattern in LIBERTY_FILES:
+        path = Path(folder) / pattern.format(corner=corner)
+        try:
+            library = read(path)
+        except LibertyError as error:
+            raise LibraryError(str(error)) from None
+        if library["capacitance_unit"] not in UNITS:
+            raise LibraryError(f"{path}: capacitive_load_unit {library['capacitance_unit']} is neither 1pf nor 1ff")
+        scale = UNITS[library["capacitance_unit"]]
+        for name, cell in library["cells"].items():
+            if name in cells:
+                raise LibraryError(f"{path}: {name} is also in {cells[name]['path']}")
+            cells[name] = dict(cell, path=path, scale=scale)
+    return cells
+
+
+def clock_capacitance(folder, corner):
+    """(rise, fall) capacitance of the divider flip-flop's CLK pin in fF, from our own measurement."""
+    path = Path(folder) / CLOCK_FILE.format(corner=corner)
+    if not path.is_file():
+        raise LibraryError(f"{path} is missing; mesoring clock-pin writes it")
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    found = [row for row in rows if row.get("cell") == FLOP and row.get("corner") == corner]
+    if len(found) != 1:
+        raise LibraryError(f"{path}: {len(found)} rows for {FLOP} at {corner}, not one")
+    try:
+        return float(found[0]["rise_fF"]), float(found[0]["fall_fF"])
+    except (KeyError, TypeError, ValueError):
+        raise LibraryError(f"{path}: the row of {FLOP} at {corner} holds no rise_fF and fall_fF numbers") from None
+
+
+class Library:
+    """Input pin capacitances of the ring cells at one corner."""
+
+    def __init__(self, folder, corner):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.cells = read_cells(folder, corner)
+        self.clock = clock_capacitance(folder, corner)
+
+    def cell(self, name):
+        if name not in self.cells:
+            raise LibraryError(f"no Liberty cell {name} at {self.corner} in {self.folder}")
+        return self.cells[name]
+
+    def pin_capacitance(self, master, pin):
+        """The pin's capacitance in fF, the mean of rise and fall."""
+        if master == FLOP and pin == "CLK":
+            return sum(self.clock) / 2
+        cell = self.cell(master)
+        if pin not in cell["inputs"]:
+            raise LibraryError(f"{cell['path']}: {master} has no input pin {pin}")
+        value = cell["inputs"][pin]["capacitance"]
+        if value is None:
+            raise LibraryError(f"{cell['path']}: pin {pin} of {master} has no capacitance")
+        return value * cell["scale"]

@@ -1,0 +1,16 @@
+library (mesoring_typ_1p20V_27C) {
+  capacitive_load_unit (1,pf);
+  nom_temperature : 27;
+  nom_voltage : 1.2;
+  cell (inv_x1) {
+    area : 9.6768;
+    pin (A) {
+      direction : input;
+      capacitance : 0.003;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+    }
+  }
+}

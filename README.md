@@ -49,7 +49,7 @@ every NMOS gate lies in a hole of a closed ptap region, every PMOS gate in a hol
 inside NWell, and that each ring reaches the net labelled VSS or VDD through Cont and Metal1. A missing or
 unreadable layout or report is an error, never a pass.
 
-The tap LVS (`make tap-lvs`, mesoring/taplvs.py) stands in for a check that signoff cannot make.
+The tap LVS (`make tap-lvs`, mesoring/checks/taplvs.py) stands in for a check that signoff cannot make.
 signoff's lvs reads the kit's `ptap1` and `ntap1` as wires, so it cannot judge the rings. `make tap-lvs`
 runs the kit's KLayout LVS deck from `$PDK_ROOT` (deep mode, through `$PYTHON_EXE`) on each cell against
 its CDL, whose tap devices take their area and perimeter from the template. The deck extracts a ptap1
@@ -58,7 +58,7 @@ under nSD, and it compares tap area exactly, so a gap in a ring is a mismatch. A
 netlists differ, when no ptap1 or no ntap1 is extracted, or when a tap is not matched exactly. Its row
 in `signoff/pending` is `library:lvs:tap_devices`.
 
-The hybrid-row check (`make hybrid-drc`, mesoring/hybrid.py) stands in for a check that signoff cannot
+The hybrid-row check (`make hybrid-drc`, mesoring/checks/hybrid.py) stands in for a check that signoff cannot
 make. signoff's abutment joins kit cells only of the cell's own height, so it never sees a `MesoHybrid`
 row pair, where a CoreSite row and a flipped MesoSite row share a rail. The check places each built cell,
 in both flips (FS and S), in a MesoSite row between two rows of fixed kit cells (sg13g2_inv_1, dfrbp_1,
@@ -71,6 +71,17 @@ as `library:abutment:hybrid` in `signoff/pending`. The rings are the first block
 pairs that signoff judges, and its drc passes the five inverters and fill there, but the buffers and ties
 meet kit rows only in this check.
 
+## Package
+
+| folder | what it holds |
+| --- | --- |
+| `mesoring/` | `kit.py` (kit paths and layers), `template.py` (the template table), `liberty.py` (the Liberty reader) |
+| `mesoring/layout/`, `mesoring/cells/`, `mesoring/views/` | drawing, the cell generators, and the CDL, LEF and Verilog writers |
+| `mesoring/characterise/` | ngspice decks, the run pool, tables and the Liberty writer |
+| `mesoring/checks/` | the ring check, the tap LVS, the hybrid-row DRC and the report reader they share |
+| `mesoring/rings/` | the ring instance list and its writers, the wire report and the rings' Liberty loads |
+| `mesoring/analysis/` | the datasheet |
+
 ## Characterisation
 
 `mesoring characterise` simulates the netlists of `signoff extract` with the kit's models, on 8 slews by 8
@@ -81,7 +92,9 @@ signoff's `logic`, `liberty` and `arcs` judge them in `signoff/mesoring.toml`, a
 extracted layouts, are held to the kit's own Liberty by `signoff/kit_twins.toml` (`reference`, median error
 at most 10 %); the second drives' Liberty is judged in `signoff/drives.toml`. The method, the grid, the
 twins' errors and the delays beside the twins are in
-`doc/characterisation.rst`. On 8 cores `make PDK=ihp-sg13g2 models` takes 169 s of wall time from an empty
+`doc/characterisation.rst`. The library defaults (`default_max_fanout : 8` and
+`default_max_capacitance : 0.3` among them) are read from the kit's Liberty of the same process and supply
+each time a file is written, so that a flow sees the kit's fanout limit on our cells too. On 8 cores `make PDK=ihp-sg13g2 models` takes 169 s of wall time from an empty
 cache for all cells, twins and corners (420 ngspice runs, about 22 minutes of CPU, in the working tree of
 commit 7ab4a93).
 
@@ -151,7 +164,7 @@ inverting stages), whose output also clocks the first of seven `sg13g2_dfrbp_1` 
 | `VDD_DIV` | supply | the divider and the output buffer, so that the ring's own energy can be measured apart |
 | `VSS` | ground | shared |
 
-`mesoring ring` (mesoring/ring.py) writes each ring and twin from one instance list: the structural
+`mesoring ring` (mesoring/rings/ring.py) writes each ring and twin from one instance list: the structural
 Verilog in `rtl/`, the CDL schematic and a placement script in `build/rings/RING/`. `make PDK=ihp-sg13g2
 rings` then runs `flow/rings/ring.tcl` in OpenROAD for all ten in parallel. The rows are made by the
 script, from the bottom: inverters out (MesoSite for our ring, CoreSite for the twin), the enable (CoreSite),
@@ -164,8 +177,9 @@ with the flow's own merge script, and OpenROAD writes an abstract LEF.
 
 `signoff/rings.toml` (kind analog) runs drc, lvs, pex and lef on each ring, and `tb/ring_bench.py` on its
 extracted netlist at the three corners. `make ring-wires` writes the wire of every stage net, the flat
-net's extracted capacitance less the cells' own on their pins, to `build/rings/RING_wires.csv`.
-`make rings-long` proves the whole divider at the fast corner, outside CI. The figures are in
+net's extracted capacitance less the cells' own on their pins, to `build/rings/RING_wires.csv`, and fails
+unless, for every drive, the own ring's wire less the twin's, summed over the loop, is within 5 % of the
+twin loop's switched capacitance at typ_1p20V_27C. `make rings-long` proves the whole divider at the fast corner, outside CI. The figures are in
 `doc/study.rst`.
 
 ## Why klayout.db and not flexcell
