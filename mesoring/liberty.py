@@ -26,18 +26,20 @@ def listed(value):
     return value if isinstance(value, list) else [value]
 
 
-def read(path, reader=None):
-    """Library name, nominal corner and the cells of one Liberty file as plain dicts, lists and floats."""
-    path = Path(path)
-
+def source_text(path):
     # Latin-1 takes any byte, so a stray non-ASCII comment cannot stop the read. The parser rejects binary files.
     try:
-        source = path.read_text(encoding="latin-1")
+        return path.read_text(encoding="latin-1")
     except FileNotFoundError:
         raise LibertyError(f"liberty: {path}: no such file") from None
     except OSError as error:
         raise LibertyError(f"liberty: {path}: cannot be read ({error.strerror})") from None
 
+
+def read(path, reader=None):
+    """Library name, nominal corner and the cells of one Liberty file as plain dicts, lists and floats."""
+    path = Path(path)
+    source = source_text(path)
     try:
         library = parse_liberty(source)
     except LibertyParserError as error:
@@ -48,12 +50,7 @@ def read(path, reader=None):
 def library_defaults(path):
     """The library group's default_* attributes, as written, from the header ahead of the first cell."""
     path = Path(path)
-    try:
-        source = path.read_text(encoding="latin-1")
-    except FileNotFoundError:
-        raise LibertyError(f"liberty: {path}: no such file") from None
-    except OSError as error:
-        raise LibertyError(f"liberty: {path}: cannot be read ({error.strerror})") from None
+    source = source_text(path)
 
     # The kit's files hold some 1.7 MB of cells, so only the header is parsed
     first_cell = re.search(r"^\s*cell\s*\(", source, re.M)
