@@ -12,8 +12,8 @@ from mesoring.characterise.cells import OWN, TWINS
 from mesoring.characterise.corners import CI_CORNERS
 from mesoring.analysis.datasheet import document, figures, generate, kit_lef, kit_liberty
 from mesoring.analysis.datasheet.figures import KIT, Absent, check_area, measure, ratio, rows
-from mesoring.analysis.datasheet.sources import DatasheetError, check_gds, lef_area, read_liberty, shown, unit_scale
-from mesoring.liberty import LibertyError
+from mesoring.analysis.datasheet.sources import DatasheetError, check_gds, lef_area, shown
+from mesoring.liberty import LibertyError, read_liberty, unit_scale
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"

@@ -456,6 +456,17 @@ def test_main_writes_csv_and_tables(tmp_path, capsys, cells):
     assert ["1", "24.50", "22.00", f"{loop:.1f}", f"{100 * 2.5 / loop:+.2f}", "yes", "2.000", "s0"] in lines
 
 
+def test_main_stops_without_liberty(tmp_path, cells):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for name in ("ring_x1", "ring_kit_1"):
+        result = ring.ring(*ring.parse_name(name))
+        concatenate(result, cells, extracted / f"{name}.spice")
+    with pytest.raises(SystemExit, match="mesoring wires: .*mesoring_typ_1p20V_27C.lib: no such file"):
+        wires.main(["--extracted", str(extracted), "--cells", str(cells), "--out", str(tmp_path / "out"),
+                    "--liberty", str(tmp_path / "absent"), "ring_x1", "ring_kit_1"])
+
+
 def test_main_stops_on_a_drive_outside(tmp_path, capsys, cells):
     extracted = tmp_path / "extracted"
     extracted.mkdir()

@@ -16,8 +16,7 @@ POWER = ("rise_power", "fall_power")
 # wires from placement. default_max_transition is ours, the top of our slew index.
 KIT_DEFAULT_NAMES = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
                      "default_input_pin_cap", "default_leakage_power_density", "default_max_capacitance",
-                     "default_max_fanout")
-KIT_DEFAULT_NAMES_AFTER = ("default_output_pin_cap",)
+                     "default_max_fanout", "default_output_pin_cap")
 
 
 def lef_areas(paths):
@@ -159,7 +158,7 @@ def kit_defaults(path):
     except LibertyError as error:
         raise CharacteriseError(f"kit library defaults: {error}") from None
     defaults = {}
-    for name in KIT_DEFAULT_NAMES + KIT_DEFAULT_NAMES_AFTER:
+    for name in KIT_DEFAULT_NAMES:
         if name not in found:
             raise CharacteriseError(f"kit library defaults: {path} sets no {name}")
         try:
@@ -188,9 +187,8 @@ def header(library, corner, entries, defaults):
         '  time_unit : "1ns";',
         '  voltage_unit : "1V";',
     ]
-    lines += [f"  {name} : {number(defaults[name])};" for name in KIT_DEFAULT_NAMES]
-    lines.append(f"  default_max_transition : {number(max(slews))};")
-    lines += [f"  {name} : {number(defaults[name])};" for name in KIT_DEFAULT_NAMES_AFTER]
+    defaults = dict(defaults, default_max_transition=max(slews))
+    lines += [f"  {name} : {number(defaults[name])};" for name in sorted(defaults)]
     lines.append("  in_place_swap_mode : match_footprint;")
     for edge in ("fall", "rise"):
         lines.append(f"  input_threshold_pct_{edge} : 50;")

@@ -2,12 +2,11 @@ import csv
 from pathlib import Path
 
 from ..characterise.cells import FLOP
-from ..liberty import LibertyError, read
+from ..liberty import LibertyError, read_liberty
 
 # Our cells and the kit's, each as characterised here at the same corner
 LIBERTY_FILES = ("mesoring_{corner}.lib", "mesoring_drives_{corner}.lib", "kit_twins_{corner}.lib")
 CLOCK_FILE = FLOP + "_clock_{corner}.csv"
-UNITS = {"1pf": 1000.0, "1ff": 1.0}  # fF per unit
 
 
 class LibraryError(ValueError):
@@ -20,12 +19,10 @@ def read_cells(folder, corner):
     for pattern in LIBERTY_FILES:
         path = Path(folder) / pattern.format(corner=corner)
         try:
-            library = read(path)
+            library = read_liberty(path)
         except LibertyError as error:
             raise LibraryError(str(error)) from None
-        if library["capacitance_unit"] not in UNITS:
-            raise LibraryError(f"{path}: capacitive_load_unit {library['capacitance_unit']} is neither 1pf nor 1ff")
-        scale = UNITS[library["capacitance_unit"]]
+        scale = library["scales"]["capacitive_load_unit"] * 1e15  # fF per unit
         for name, cell in library["cells"].items():
             if name in cells:
                 raise LibraryError(f"{path}: {name} is also in {cells[name]['path']}")

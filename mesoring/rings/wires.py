@@ -327,7 +327,7 @@ def drive_table(pairs):
     return table(headings, rows)
 
 
-def report(names, extracted, out, cells=None, liberty=None):
+def report(names, extracted, out, cells, liberty):
     """Writes out/RING_wires.csv for every ring; returns the tables and the drives outside the loop limit.
 
     The loop share is judged for every drive whose ring and twin are both named, from the files written.
@@ -343,17 +343,8 @@ def report(names, extracted, out, cells=None, liberty=None):
         write_csv(Path(out) / f"{name}_wires.csv", wires)
         summaries.append(Summary(name, wires))
     drives = [drive for drive in DRIVES if {rings.ring_name(drive, True), rings.ring_name(drive, False)} <= set(names)]
-    pairs = []
-    if drives:
-        try:
-            library = Library(liberty or Path("build/views/lib"), LOOP_CORNER)
-        except LibraryError as error:
-            raise WireError(str(error)) from None
-        for drive in drives:
-            try:
-                pairs.append(drive_wires(drive, out, library))
-            except LibraryError as error:
-                raise WireError(str(error)) from None
+    library = Library(liberty, LOOP_CORNER) if drives else None
+    pairs = [drive_wires(drive, out, library) for drive in drives]
     text = "\n\n".join(part for part in (ring_table(summaries), drive_table(pairs) if pairs else "") if part)
     return text, [item.drive for item in pairs if not item.within]
 
@@ -384,6 +375,6 @@ def main(argv=None):
 def run(names, extracted, out, cells, liberty):
     try:
         found = report(names or rings.all_names(), extracted, out, cells, liberty)
-    except (WireError, rings.RingError) as error:
+    except (WireError, LibraryError, rings.RingError) as error:
         raise SystemExit(f"mesoring wires: {error}") from None
     return judge(*found)

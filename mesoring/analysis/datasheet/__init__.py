@@ -5,10 +5,11 @@ from pathlib import Path
 from ... import kit
 from ...characterise.cells import OWN
 from ...characterise.corners import CI_CORNERS, KIT_LIBERTY, corner as find_corner
-from ...liberty import LibertyError
+from ...characterise.writer import kit_liberty
+from ...liberty import LibertyError, read_liberty
 from . import document, figures
 from .figures import KIT, OWN_FILES, OWN_PREFIXES, PAIRS, TWIN, Absent, check_area
-from .sources import DatasheetError, check_corner, check_gds, lef_area, read_liberty, shown
+from .sources import DatasheetError, check_corner, check_gds, lef_area, shown
 
 DEFAULTS = {"lib": Path("build/views/lib"), "lef": Path("build/views/lef"), "gds": Path("build/gds")}
 
@@ -23,10 +24,6 @@ def command(run, out, folders):
 
 def kit_lef():
     return kit.stdcell_dir() / "lef" / "sg13g2_stdcell.lef"
-
-
-def kit_liberty(corner_name):
-    return kit.stdcell_dir() / "lib" / KIT_LIBERTY[corner_name]
 
 
 def own_liberty(folder, corner_name, source):

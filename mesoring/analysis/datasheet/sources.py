@@ -1,11 +1,9 @@
 import os
-import re
 from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
 
-from ... import liberty
 from ...characterise import writer
 from ...liberty import LibertyError
 
@@ -13,66 +11,6 @@ from ...liberty import LibertyError
 class DatasheetError(SystemExit):
     def __init__(self, message):
         super().__init__(f"datasheet: {message}")
-
-
-# UNITS
-PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-UNITS = {  # Liberty attribute -> base symbol
-    "time_unit": "s",
-    "capacitive_load_unit": "f",
-    "leakage_power_unit": "w",
-    "voltage_unit": "v",
-}
-
-
-def unit_scale(text, base):
-    """SI value of a Liberty unit string such as 1ns, 1pf or 1pW, or None when it does not parse."""
-    match = re.fullmatch(rf"\s*(\d+(?:\.\d*)?)\s*([fpnum]?){base}\s*", text or "", re.I)
-    if not match:
-        return None
-    return float(match.group(1)) * PREFIXES[match.group(2).lower()]
-
-
-class Reader(liberty.Reader):
-    """The product's Liberty reader, keeping the header units that its read() leaves out."""
-
-    def library(self, group):
-        found = super().library(group)
-        load_unit = self.attribute(group, "capacitive_load_unit", "library")
-        written = {
-            "time_unit": self.string(group, "time_unit", "library"),
-            "capacitive_load_unit": "".join(liberty.text(item) for item in load_unit) if load_unit else None,
-            "leakage_power_unit": self.string(group, "leakage_power_unit", "library"),
-            "voltage_unit": self.string(group, "voltage_unit", "library"),
-        }
-        scales = {}
-        for key, base in UNITS.items():
-            if written[key] is None:
-                self.fail(f"the library gives no {key}, so its figures have no unit")
-            scales[key] = unit_scale(written[key], base)
-            if scales[key] is None:
-                self.fail(f"{key} {written[key]!r} is not a unit this datasheet reads")
-        found["units"] = written
-        found["scales"] = scales
-        found["thresholds"] = self.thresholds(group)
-        found["path"] = self.path
-        return found
-
-    def thresholds(self, group):
-        """Delay and slew thresholds as printed, in % of the swing."""
-        edges = {}
-        for edge in ("rise", "fall"):
-            values = [self.number(group, f"{kind}_threshold_pct_{edge}", "library")
-                      for kind in ("input", "output", "slew_lower", "slew_upper")]
-            given = ["not given" if value is None else f"{value:g}" for value in values]
-            delay = given[0] if given[0] == given[1] else f"{given[0]} in, {given[1]} out"
-            edges[edge] = f"{delay}, {given[2]} to {given[3]}"
-        return edges["rise"] if edges["rise"] == edges["fall"] else f"rise {edges['rise']}, fall {edges['fall']}"
-
-
-def read_liberty(path):
-    """One Liberty file through mesoring.liberty, with its units as SI scales."""
-    return liberty.read(path, Reader)
 
 
 def check_corner(library, corner, temperature=True):

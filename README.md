@@ -75,7 +75,7 @@ meet kit rows only in this check.
 
 | folder | what it holds |
 | --- | --- |
-| `mesoring/` | `kit.py` (kit paths and layers), `template.py` (the template table), `liberty.py` (the Liberty reader) |
+| `mesoring/` | `kit.py` (kit paths and layers), `template.py` (the template table), `liberty.py` (the Liberty reader, with units and library defaults) |
 | `mesoring/layout/`, `mesoring/cells/`, `mesoring/views/` | drawing, the cell generators, and the CDL, LEF and Verilog writers |
 | `mesoring/characterise/` | ngspice decks, the run pool, tables and the Liberty writer |
 | `mesoring/checks/` | the ring check, the tap LVS, the hybrid-row DRC and the report reader they share |
