@@ -2,8 +2,12 @@
 #   make PDK=ihp-sg13g2            build the library into build/
 #   make PDK=ihp-sg13g2 test       tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation,
 #                                  sampler and drives blocks, rings, signoff runs of the central cells, the
-#                                  second drives, the kit twins and the rings, pending list
-#   make PDK=ihp-sg13g2 hot        Liberty at slow_1p08V_150C, outside what CI compares
+#                                  second drives, the kit twins and the rings, the rings' prediction, pending list
+#   make PDK=ihp-sg13g2 cold       every ring bench at typical over -40 and 27 C (signoff sim), not in CI
+#   make PDK=ihp-sg13g2 hot        Liberty at slow_1p08V_150C, every ring bench at typical over 125 and 150 C
+#                                  and at slow at 150 C, and their prediction; not in CI
+#   make PDK=ihp-sg13g2 predict    ring frequencies from our Liberty beside the CI corners' benches
+#   make PDK=ihp-sg13g2 study      doc/study.rst from this build's test, cold and hot runs
 #   make PDK=ihp-sg13g2 sampler    the sampler block, placed and routed by OpenROAD-flow-scripts
 #   make PDK=ihp-sg13g2 drives-block  the same for the second drives
 #   make PDK=ihp-sg13g2 rings      the ten ring oscillators, placed by script and routed by OpenROAD
@@ -52,7 +56,7 @@ $(error the kit folder $(PDK_ROOT)/$(KIT) does not exist or has no libs.tech)
 endif
 export PDK PDK_ROOT
 
-.PHONY: all cells rings extract characterise liberty verilog models hot views sampler drives-block ring-check tap-lvs hybrid-drc \
+.PHONY: all cells rings extract characterise liberty verilog models hot cold predict study views sampler drives-block ring-check tap-lvs hybrid-drc \
         datasheet datasheet-test test pytest signoff signoff-rings signoff-mesoring signoff-drives signoff-kit_twins ring-wires ring-bench-test rings-long flexcell-probe clean
 
 all: models
@@ -97,9 +101,20 @@ models: characterise
 	$(MAKE) liberty
 	$(MAKE) verilog
 
-hot: extract
-	$(PYTHON) -m mesoring characterise --jobs $(JOBS) --corner $(HOT) $(CELLS) $(TWINS) $(FLOP)
+# RING SWEEP: the ring benches on the extracted rings at more temperatures, by signoff sim, which is not a
+# sign-off; make hot predicts the slow 150 C runs from its own Liberty
+SWEEP = signoff sim signoff/rings.toml $(RINGS) -j $(JOBS)
+
+cold: rings
+	$(TIMED) $(SWEEP) --corner typ_1p20V_27C --at temp=-40,27 --out $(BUILD)/sweep/cold
+
+hot: extract rings ring-wires
+	$(TIMED) $(PYTHON) -m mesoring characterise --jobs $(JOBS) --corner $(HOT) $(CELLS) $(TWINS) $(FLOP)
 	$(MAKE) liberty LIBERTY_CORNERS=$(HOT)
+	$(TIMED) $(SWEEP) --corner typ_1p20V_27C --at temp=125,150 --out $(BUILD)/sweep/hot_typ
+	$(TIMED) $(SWEEP) --corner slow_1p08V_125C --at temp=150 --out $(BUILD)/sweep/hot_slow
+	$(PYTHON) -m mesoring predict --sim $(BUILD)/sweep/hot_slow --liberty $(LIB) --wires $(BUILD)/rings \
+	  --out $(BUILD)/predict/hot.csv
 
 # committed copies; the 150 C Liberty stays out, because CI does not build it
 views: models rings
@@ -173,6 +188,18 @@ ring-wires: rings models
 	signoff extract signoff/rings.toml -j $(JOBS) --out $(BUILD)/ring_wires
 	$(TIMED) $(PYTHON) -m mesoring wires --out $(BUILD)/rings --liberty $(LIB) $(RINGS)
 
+# PREDICTION: every ring at every CI corner from our Liberty and the twin characterisation, beside the benches
+# of signoff's run; a miss over 15 % must stand on signoff/pending, and a row with no miss must go
+predict: signoff-rings ring-wires
+	$(TIMED) $(PYTHON) -m mesoring predict --signoff $(BUILD)/signoff/rings --liberty $(LIB) --wires $(BUILD)/rings \
+	  --out $(BUILD)/predict/ci.csv
+
+# STUDY: doc/study.rst and its plot from the runs of make test, make cold and make hot in one working tree
+STUDY_RUN ?= make PDK=$(KIT) test cold hot in the working tree of commit $(shell git rev-parse --short HEAD)
+study:
+	$(PYTHON) -m mesoring study --run "$(STUDY_RUN)" --rings $(BUILD)/signoff/rings --sweep $(BUILD)/sweep \
+	  --prediction $(BUILD)/predict --liberty $(LIB) --out doc/study.rst
+
 # DATASHEET: make datasheet writes the committed one, and CI builds one from its own run to test the generator
 DATASHEET_RUN ?= make PDK=$(KIT) models in the working tree of commit $(shell git rev-parse --short HEAD)
 datasheet: models
@@ -214,7 +241,7 @@ signoff-kit_twins: models
 
 # Independent targets share the cores, the longest chain first. -k lets every check finish and report.
 test:
-	@status=0; $(MAKE) -k -j$(JOBS) --output-sync=target signoff pytest ring-bench-test ring-wires datasheet-test tap-lvs hybrid-drc ring-check || status=$$?; \
+	@status=0; $(MAKE) -k -j$(JOBS) --output-sync=target signoff pytest predict ring-bench-test ring-wires datasheet-test tap-lvs hybrid-drc ring-check || status=$$?; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 flexcell-probe: $(VENV)/done

@@ -16,7 +16,7 @@ that sets one thread and loads the kit's OSDI models. The input is a straight ra
 is the table's slew. Delays are taken at 50 % of the swing and output slews from 20 to 80 %, as in the
 kit's Liberty.
 
-* One ngspice run covers one arc, one side state and one input slew. It steps through the eight loads and
+* One ngspice run covers one arc, one side state and one input slew. It steps through the nine loads and
   simulates a rising and a falling input edge at each, with ``alter`` on the load and on the source.
 * Each transient lasts the ramp twice over plus six time constants of a pull-up of 12 kOhm divided by the
   drive, which is slower than any corner's. The output must end within 2 % of its rail, or the run
@@ -50,15 +50,17 @@ Grid
    * - index
      - points
    * - input slew, ns
-     - 0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+     - 0.003, 0.008, 0.0186, 0.04, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
    * - load, pF, drive N
-     - N x (0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3)
+     - 0.0005, then N x (0.001, 0.0045, 0.009, 0.018, 0.036, 0.072, 0.144, 0.3)
 
 The slew index is the kit's with a point at 40 ps, where the kit's own index left interpolation 7 % low
-(design review R7). The load index scales with the drive and holds the fanout-of-one load, N x 4.5 fF,
-as its second point (R8). The first load scales as well. With a fixed 1 fF first load, the kit twin
-sg13g2_inv_4 at the fast corner missed signoff's between-points test by 5.3 % at 9.5 fF, in the interval
-from 1 fF to 18 fF.
+(design review R7), and points at 8 ps and 3 ps below the kit's first. Ring stages reach 10 ps slews at the
+fast corner (T2), and the last inverter of the x16 twin, which drives the enable's B pin alone, reaches
+4.4 ps there (P1). The load index scales with the drive and holds the fanout-of-one load, N x 4.5 fF, as
+its third point (R8). The second load scales as well. With a fixed 1 fF then 18 fF, the kit twin
+sg13g2_inv_4 at the fast corner missed signoff's between-points test by 5.3 % at 9.5 fF. The first load is
+0.5 fF at every drive, below the 3.8 fF that the x16 ring's last inverter drives (P1).
 
 Limits that the Liberty states:
 

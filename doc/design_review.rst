@@ -84,9 +84,10 @@ First review
      - A kit-style load grid puts ring stages in its coarsest interval, 7 to 17 % low.
      - major
      - Each drive's load grid holds its fanout-of-one load, about N x 4.5 fF.
-     - The load index of ``mesoring/characterise/grid.py``, N x (1, 4.5, 9, 18, 36, 72, 144, 300) fF,
-       judged by ``arcs`` on the own cells and the twins. The prediction that uses it is not built
-       (``testchip:ring:prediction``).
+     - The load index of ``mesoring/characterise/grid.py``, 0.5 fF and then N x (1, 4.5, 9, 18, 36, 72,
+       144, 300) fF, judged by ``arcs`` on the own cells and the twins. ``mesoring predict`` reads it for
+       every ring stage (``make predict``), and ``tests/test_predict.py`` holds it to the worked prediction
+       of ``ring_x1`` in ``doc/study.rst``.
    * - R9
      - 22 pads do not fit a 1 mm die, which holds 16 with the stock pad ring.
      - major
@@ -98,9 +99,9 @@ First review
      - The twins include sg13g2_nand2_1, the dfrbp_1 CLK capacitance is measured at every corner, and the
        prediction fails at a corner without a table.
      - The twins (``signoff/kit_twins.toml``) include sg13g2_nand2_1, and ``make models`` and ``make hot``
-       write the dfrbp_1 CLK capacitance at each corner. The prediction is not built
-       (``testchip:ring:prediction``), and no configuration judges the 150 C Liberty yet
-       (``mesoring_hot:*``).
+       write the dfrbp_1 CLK capacitance at each corner. ``mesoring predict`` reads the corner's own files and
+       fails where one lacks the NAND2 (``tests/test_predict.py``), and ``make hot`` predicts the rings at
+       slow_1p08V_150C from them. No configuration judges the 150 C Liberty yet (``mesoring_hot:*``).
 
 The first review also found it sound that the kit's LVS compares tap area exactly, so that a gap in a
 ring is a mismatch as long as the CDL takes its tap area from the template. That case is now planted.
@@ -138,8 +139,8 @@ shown by the shortest simulation when the part is built.
        same rows, stage order, fold and turn of each cell (``tests/test_ring.py``). ``make ring-wires``
        reports every stage net's wire for both and fails unless, for every drive, the own ring's wire less
        the twin's, summed over the loop, lies within 5 % of the twin loop's switched capacitance at typ
-       (``tests/test_wires.py``). It ranges from -4.5 % (x1) to +1.5 % (x16), in ``doc/study.rst``. The
-       ratio itself waits for the prediction (``testchip:ring:ratio``).
+       (``tests/test_wires.py``). It ranges from -4.5 % (x1) to +1.5 % (x16), in ``doc/study.rst``, where
+       ``mesoring study`` also tabulates the ratio at every corner and temperature.
    * - S2
      - The chip may place the ring netlists flat, so the fabricated rings are not the simulated ones.
      - The chip instantiates each signed-off ring layout as a fixed hard macro, with no cell or route
@@ -225,13 +226,15 @@ netlists, with a probe of 40 simulated rings.
        what the cells' own netlists put on their pins. The wire report uses the same figure.
      - ``mesoring/rings/wires.py`` (``make ring-wires``), with ``tests/test_wires.py``: a netlist joined from
        the cells' own netlists gives 0 on every net, and two inv_x1 abutted with a 0.96 um Metal2 jumper,
-       extracted at test time, give 0 within 0.1 fF. The prediction that is to use the figure waits for
-       the next issue (``testchip:ring:prediction``).
+       extracted at test time, give 0 within 0.1 fF. ``mesoring predict`` loads every stage with the same
+       figure.
    * - T2
      - At the fast corner ring slews fall to 10 to 14 ps, below the slew index's 18.6 ps, so no ring can
        be predicted there.
      - An 8 ps point in the slew index of own cells and twins at every corner.
-     - Not built (``testchip:ring:prediction``). The ring benches print each ring's 20 to 80 % slews.
+     - The slew index starts at 3 ps with 8 ps next (P1), at every corner, for own cells and twins, and
+       signoff's ``arcs`` re-simulates it. The Liberty reader still refuses a point off the index, and
+       ``tests/test_predict.py`` holds a ring whose slews settle just below the lowest point to a failure.
    * - T3
      - The weak-buffer fault is either repaired by the flow or judged on broken nets.
      - An ECO on the final database, after the last repair, with no timing repair.
@@ -248,7 +251,7 @@ netlists, with a probe of 40 simulated rings.
        falling delays from its crossings, so that the study can give the ratio for the inverters alone.
      - ``tests/test_ring.py::test_every_ring_has_n_odd_stages`` (one NAND2 in every ring), and the
        ``nand_rise``, ``nand_fall`` and ``inverter_period`` figures of every ring bench. The ratio for
-       the inverters alone waits for the study (``testchip:ring:ratio``).
+       the inverters alone is printed by ``mesoring predict`` and tabulated by ``mesoring study``.
 
 Fourth review
 -------------
@@ -291,3 +294,26 @@ built library's Liberty, the kit's Liberty and the flow's clock tree script.
        The wire-load defaults are left out, because they act only through ``wire_load`` groups, which our
        Liberty has none of, and the flows here estimate wires from placement. The SDC and the root
        distance wait for the chain issue (``shift_chain:*``).
+
+Found while building the prediction
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - The last inverter of every ring drives the enable's B pin alone, 3.8 to 4.9 fF with its wire. For
+       x8 and x16 that lies below the first load of the drive's index (8 and 16 fF), and at the fast corner
+       its output slew reaches 4.4 ps (``sg13g2_inv_16``), below the 8 ps point of T2. The Liberty reader
+       refuses both, so no x8 or x16 ring could be predicted at any corner, nor any ring from x2 up at the
+       fast corner. A first probe that read the tables past their ends put every ring within 3.4 % of its
+       bench.
+     - The load index of every drive starts at 0.5 fF, and the slew index at 3 ps, both below what the
+       rings reach. The tables grow from 8 by 8 to 10 by 9 points.
+     - ``mesoring predict`` reads every stage of every ring inside the index at the CI corners
+       (``make predict`` in ``make test``), and signoff's ``arcs`` re-simulates the new points.

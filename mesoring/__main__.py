@@ -106,7 +106,17 @@ def main(argv=None):
     wires.add_argument("--liberty", type=Path, default=Path("build/views/lib"),
                        help="folder of the Liberty files and the flip-flop's clock pin, at typ")
     wires.add_argument("names", nargs="*", help="rings; all ten when none is given")
+    commands.add_parser("predict", add_help=False, help="ring frequencies from the Liberty beside the benches' own")
+    commands.add_parser("study", add_help=False, help="doc/study.rst from the ring runs, the sweep and the prediction")
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["predict"]:
+        from .analysis import predict
+        return predict.main(argv[1:])
+    if argv[:1] == ["study"]:
+        from .analysis import study
+        return study.main(argv[1:])
     args = parser.parse_args(argv)
 
     kit.check_environment()

@@ -432,3 +432,21 @@ def test_sta_max_capacitance(synthetic_liberty, limits, over, reported, tmp_path
 @pytest.mark.parametrize("over,reported", [(0.0001, [("max slew", "u1/A")]), (0.0, [])])
 def test_sta_max_transition(synthetic_liberty, limits, over, reported, tmp_path):
     assert violations(synthetic_liberty, tmp_path, 0.0045, limits[1] + over) == reported
+
+
+@pytest.mark.parametrize("name", ["tiehi", "fill"])
+def test_cache_on_another_grid_is_stale_for_cells_whose_decks_ignore_it(name, tmp_path):
+    # A tie or fill cell's leakage decks do not change with the slew index, so its fingerprint alone would call
+    # a cache of the old grid fresh, and the writer would then refuse it
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    (netlists / f"{name}.spice").write_text(f".subckt {name} L_HI L_LO VDD VSS\n.ends {name}\n")
+    jobs = run.plan(name, CORNER, netlists)
+    path = run.cache_path(tmp_path / "cache", name, CORNER)
+    path.parent.mkdir(parents=True)
+    entry = {"cell": name, "corner": CORNER, "fingerprint": run.fingerprint(jobs, run.netlist_path(netlists, name)),
+             "slews": list(grid.SLEWS), "loads": list(grid.loads(run.find_cell(name).drive)), "runs": []}
+    path.write_text(json.dumps(entry))
+    assert run.fresh(tmp_path / "cache", name, CORNER, netlists, jobs)
+    path.write_text(json.dumps(dict(entry, slews=list(grid.SLEWS[1:]))))
+    assert not run.fresh(tmp_path / "cache", name, CORNER, netlists, jobs)

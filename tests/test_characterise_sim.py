@@ -277,5 +277,5 @@ def test_measurements_fail(netlists, tmp_path):
     assert "Cload Y 0 1f\n" in job.text
     job.text = job.text.replace("Cload Y 0 1f\n", "Cload Y 0 1f\nRstuck Y 0 -1\n")
     with pytest.raises(CharacteriseError, match=r"^characterise: ngspice reported: meas tran delay_0r .* failed! "
-                                                r"on inv_x1 typ_1p20V_27C 0 slew 1"):
+                                                rf"on inv_x1 typ_1p20V_27C 0 slew {grid.STATED_SLEW}"):
         simulate(job, work)

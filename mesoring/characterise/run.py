@@ -180,6 +180,11 @@ def fresh(cache, name, corner_name, netlists, jobs=None):
         return False
     if not isinstance(entry, dict):
         return False
+    # A tie or fill cell's decks do not follow the grid, but its tables are written on it
+    if name != FLOP:
+        cell_grid = grid.grid(find_cell(name).drive)
+        if entry.get("slews") != list(cell_grid.slews) or entry.get("loads") != list(cell_grid.loads):
+            return False
     jobs = jobs or plan(name, corner_name, netlists)
     return entry.get("fingerprint") == fingerprint(jobs, netlist_path(netlists, name))
 

@@ -23,10 +23,11 @@ def read_cells(folder, corner):
         except LibertyError as error:
             raise LibraryError(str(error)) from None
         scale = library["scales"]["capacitive_load_unit"] * 1e15  # fF per unit
+        time_scale = library["scales"]["time_unit"]  # s per unit
         for name, cell in library["cells"].items():
             if name in cells:
                 raise LibraryError(f"{path}: {name} is also in {cells[name]['path']}")
-            cells[name] = dict(cell, path=path, scale=scale)
+            cells[name] = dict(cell, path=path, scale=scale, time_scale=time_scale)
     return cells
 
 
@@ -60,14 +61,21 @@ class Library:
             raise LibraryError(f"no Liberty cell {name} at {self.corner} in {self.folder}")
         return self.cells[name]
 
-    def pin_capacitance(self, master, pin):
-        """The pin's capacitance in fF, the mean of rise and fall."""
+    def pin_capacitance(self, master, pin, edge=None):
+        """The pin's capacitance in fF: the mean of rise and fall, or that of one edge ("rise" or "fall").
+
+        An edge's value is the pin's rise_ or fall_capacitance where the Liberty gives it, as static timing
+        reads it, and its capacitance otherwise.
+        """
         if master == FLOP and pin == "CLK":
-            return sum(self.clock) / 2
+            return sum(self.clock) / 2 if edge is None else self.clock[("rise", "fall").index(edge)]
         cell = self.cell(master)
         if pin not in cell["inputs"]:
             raise LibraryError(f"{cell['path']}: {master} has no input pin {pin}")
-        value = cell["inputs"][pin]["capacitance"]
+        figures = cell["inputs"][pin]
+        value = figures["capacitance"] if edge is None else figures.get(f"{edge}_capacitance")
+        if value is None:
+            value = figures["capacitance"]
         if value is None:
             raise LibraryError(f"{cell['path']}: pin {pin} of {master} has no capacitance")
         return value * cell["scale"]

@@ -1,0 +1,190 @@
+import csv
+import json
+import re
+import shutil
+
+import pytest
+
+from mesoring.analysis import predict, study
+from mesoring.analysis.study import StudyError
+from mesoring.cells.inverter import DRIVES
+from mesoring.characterise.corners import CI_CORNERS
+from mesoring.rings import ring as rings
+
+SWEEP = {"cold": ["typ_1p20V_27C temp=-40.0", "typ_1p20V_27C temp=27.0"],
+         "hot_typ": ["typ_1p20V_27C temp=125.0", "typ_1p20V_27C temp=150.0"],
+         "hot_slow": ["slow_1p08V_125C temp=150.0"]}
+
+
+# A SYNTHETIC BUILD: every own ring at 0.95 of its twin's frequency, with 5 % more energy a period
+def figures(name, where):
+    drive, own = rings.parse_name(name)
+    frequency = 1e9 / (1 + drive / 16) * (0.95 if own else 1.0)
+    if "125" in where:
+        frequency *= 0.6
+    return {"frequency": frequency, "divider": 0.5, "energy": 2e-13 * drive * (1.05 if own else 1.0),
+            "nand_rise": 50e-12, "nand_fall": 70e-12, "inverter_period": 1 / frequency - 120e-12, "stages": 21,
+            "slew_rise": 25e-12, "slew_fall": 21e-12, "step": 4e-12}
+
+
+def write_run(folder, wheres, signed):
+    values = ["row,where,value,unit,netlist"]
+    for name in rings.all_names():
+        for where in wheres:
+            run = folder / "spec" / name / re.sub(r"[ =]", "_", where)
+            run.mkdir(parents=True)
+            found = figures(name, where)
+            (run / "command.log").write_text("".join(f"{key} = {value:.6e}\n" for key, value in found.items()))
+            (run / "ring_bench.cpu").write_text("1 60.00\n")
+            frequency = float(f"{found['frequency']:.6e}")
+            values.append(f"{name}_frequency,{where},{frequency},Hz,layout")
+    (folder / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    if signed:
+        report = {"verdict": "PASS", "checks": {"spec": {"status": "pass"}}, "figures": {}}
+        for name in rings.all_names():
+            report["figures"][f"{name}.area_um2"] = 1966.0032 if rings.parse_name(name)[1] else 1709.568
+            report["figures"][f"spec.{name}_frequency"] = float(f"{figures(name, 'slow_1p08V_125C')['frequency']:.6e}")
+        (folder / "report.json").write_text(json.dumps(report))
+
+
+def write_predictions(path, wheres, errors=None):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, predict.COLUMNS)
+        writer.writeheader()
+        for name in rings.all_names():
+            for where in wheres:
+                found = figures(name, where)
+                error = (errors or {}).get(name, 0.02)
+                writer.writerow({"ring": name, "where": where, "corner": predict.corner_of(where),
+                                 "measured_Hz": found["frequency"], "predicted_Hz": found["frequency"] * (1 + error),
+                                 "error": error, "nand_rise_s": 50e-12, "nand_fall_s": 70e-12,
+                                 "predicted_nand_rise_s": 55e-12, "predicted_nand_fall_s": 75e-12,
+                                 "inverter_period_s": found["inverter_period"],
+                                 "predicted_inverter_period_s": found["inverter_period"] / (1 + error),
+                                 "slew_rise_s": 25e-12, "slew_fall_s": 21e-12, "predicted_slew_rise_s": 25e-12,
+                                 "predicted_slew_fall_s": 20e-12, "energy_J": found["energy"]})
+
+
+def write_liberty(folder):
+    def library(name, cells):
+        groups = "".join(f"  cell ({cell}) {{\n    area : {area};\n  }}\n" for cell, area in cells)
+        return (f"library ({name}) {{\n  capacitive_load_unit (1,pf);\n  leakage_power_unit : \"1pW\";\n"
+                f"  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n{groups}}}\n")
+    corner = "typ_1p20V_27C"
+    (folder / f"mesoring_{corner}.lib").write_text(library("own", [(f"inv_x{drive}", 6.0 * drive) for drive in DRIVES]))
+    (folder / f"mesoring_drives_{corner}.lib").write_text(library("drives", []))
+    (folder / f"kit_twins_{corner}.lib").write_text(library("twins", [(f"sg13g2_inv_{drive}", 5.0 * drive)
+                                                                      for drive in DRIVES]))
+    (folder / f"sg13g2_dfrbp_1_clock_{corner}.csv").write_text(f"cell,corner,rise_fF,fall_fF\n"
+                                                               f"sg13g2_dfrbp_1,{corner},3.3,3.3\n")
+
+
+@pytest.fixture
+def build(tmp_path):
+    (tmp_path / "rings").mkdir()
+    write_run(tmp_path / "rings", CI_CORNERS, True)
+    for name, wheres in SWEEP.items():
+        (tmp_path / "sweep" / name).mkdir(parents=True)
+        write_run(tmp_path / "sweep" / name, wheres, False)
+    (tmp_path / "predict").mkdir()
+    write_predictions(tmp_path / "predict" / "ci.csv", CI_CORNERS)
+    write_predictions(tmp_path / "predict" / "hot.csv", SWEEP["hot_slow"])
+    (tmp_path / "lib").mkdir()
+    write_liberty(tmp_path / "lib")
+    (tmp_path / "doc").mkdir()
+    return tmp_path
+
+
+def write(build, **changes):
+    arguments = dict(run="make PDK=ihp-sg13g2 test cold hot in a test", rings_folder=build / "rings",
+                     sweep=build / "sweep", prediction=build / "predict", liberty=build / "lib",
+                     out=build / "doc" / "study.rst")
+    arguments.update(changes)
+    return study.write(**arguments)
+
+
+def test_study_from_a_synthetic_build(build):
+    path = write(build)
+    text = path.read_text()
+    assert "{{" not in text and "make PDK=ihp-sg13g2 test cold hot in a test" in text
+    assert (build / "doc" / study.PLOT).read_bytes().startswith(b"\x89PNG")
+
+    # own over twin 0.950 at every corner and temperature, 5 % more energy, cells 6/5 and rings 1966/1709.6
+    assert re.search(r"^1 +894 +941 +0\.950 ", text, re.M)
+    assert re.search(r"^1 +6\.00 +5\.00 +1\.200 +1966\.0 +1709\.6 +1\.150$", text, re.M)
+    assert re.search(r"^1 +ratio +0\.950 +0\.950 +0\.950 +0\.950 +0\.950$", text, re.M)
+    assert re.search(r"^ +energy +1\.050 +1\.050 +1\.050 +1\.050 +1\.050$", text, re.M)
+    assert "is +2.00 %" in text
+
+
+def test_the_committed_study_is_generated():
+    text = (study.TEMPLATE.parent.parent.parent / "doc" / "study.rst").read_text()
+    assert "This file is written by mesoring study" in text and "{{" not in text
+
+
+@pytest.mark.parametrize("errors, worst", [({"ring_x1": 0.03, "ring_x2": -0.04}, -0.04),
+                                           ({"ring_x1": -0.04, "ring_x2": 0.03}, -0.04),
+                                           ({"ring_x1": 0.05, "ring_x2": -0.04}, 0.05)])
+def test_worst_error_in_both_orders(errors, worst):
+    rows = [{"error": errors.get(name, 0.01)} for name in rings.all_names()]
+    assert study.worst_error(rows) == worst
+    assert study.worst_error(list(reversed(rows))) == worst
+
+
+def test_sweep_conditions_typical_first_by_temperature():
+    found = {("ring_x1", ("slow_1p08V_125C", 150.0)): {}, ("ring_x1", ("typ_1p20V_27C", 150.0)): {},
+             ("ring_x1", ("typ_1p20V_27C", -40.0)): {}}
+    assert study.sweep_conditions(found) == [("typ_1p20V_27C", -40.0), ("typ_1p20V_27C", 150.0),
+                                             ("slow_1p08V_125C", 150.0)]
+
+
+def test_missing_sweep_fails(build):
+    shutil.rmtree(build / "sweep" / "hot_slow")
+    with pytest.raises(StudyError, match="hot_slow is missing; make cold and make hot write it"):
+        write(build)
+
+
+def test_missing_twin_in_a_sweep_fails(build):
+    shutil.rmtree(build / "sweep" / "cold" / "spec" / "ring_kit_4")
+    with pytest.raises(predict.PredictError, match="ring_kit_4"):
+        write(build)
+
+
+@pytest.mark.parametrize("spoil, says", [
+    (lambda path: path.unlink(), "hot.csv is missing; mesoring predict --out writes it"),
+    (lambda path: path.write_text("ring,where\nring_x1,typ_1p20V_27C\n"), "the header is not that of mesoring predict"),
+    (lambda path: path.write_text(path.read_text().replace("ring_x1,slow_1p08V_125C temp=150.0,slow_1p08V_150C,",
+                                                           "ring_x1,slow_1p08V_125C temp=150.0,slow_1p08V_150C,x")),
+     "a figure that is not a number"),
+    (lambda path: path.write_text(",".join(predict.COLUMNS) + "\n"), "holds no predictions"),
+    (lambda path: path.write_text(",".join(predict.COLUMNS) + "\nring_x1,typ\n"), "not 17 fields"),
+])
+def test_missing_or_garbled_prediction_fails(build, spoil, says):
+    spoil(build / "predict" / "hot.csv")
+    with pytest.raises(StudyError, match=says):
+        write(build)
+
+
+def test_report_without_a_ring_area_fails(build):
+    path = build / "rings" / "report.json"
+    report = json.loads(path.read_text())
+    del report["figures"]["ring_kit_8.area_um2"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(StudyError, match="no cell or ring area of drive 8"):
+        write(build)
+
+
+def test_template_and_tables_must_agree(tmp_path):
+    with pytest.raises(StudyError, match="cpu not made, area not placed"):
+        study.fill("{{cpu}} {{run}}", {"run": "x", "area": "y"})
+
+
+@pytest.mark.parametrize("where", ["nokit_1p8V_25C", "typ_1p20V_27C temp=warm"])
+def test_unknown_condition_fails(where):
+    with pytest.raises(StudyError, match="is not a corner"):
+        study.condition(where)
+
+
+def test_command_fails_in_one_line(tmp_path):
+    with pytest.raises(SystemExit, match=r"^mesoring study: .*report.json is missing"):
+        study.main(["--run", "x", "--rings", str(tmp_path), "--out", str(tmp_path / "study.rst")])

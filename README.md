@@ -80,12 +80,12 @@ meet kit rows only in this check.
 | `mesoring/characterise/` | ngspice decks, the run pool, tables and the Liberty writer |
 | `mesoring/checks/` | the ring check, the tap LVS, the hybrid-row DRC and the report reader they share |
 | `mesoring/rings/` | the ring instance list and its writers, the wire report and the rings' Liberty loads |
-| `mesoring/analysis/` | the datasheet |
+| `mesoring/analysis/` | the datasheet, the ring prediction and the ring study |
 
 ## Characterisation
 
-`mesoring characterise` simulates the netlists of `signoff extract` with the kit's models, on 8 slews by 8
-loads with a 40 ps slew point and each drive's fanout-of-one load in the index, and `mesoring liberty`
+`mesoring characterise` simulates the netlists of `signoff extract` with the kit's models, on 10 slews by 9
+loads, with slew points at 3, 8 and 40 ps and each drive's fanout-of-one load in the index, and `mesoring liberty`
 writes one file a corner (typ_1p20V_27C, slow_1p08V_125C, fast_1p32V_m40C) into `build/views/lib/`.
 signoff's `logic`, `liberty` and `arcs` judge them in `signoff/mesoring.toml`, and the committed copies in
 `views/lib/` are paired under `[[rebuilt]]`. Twelve kit cells, characterised by the same code from their
@@ -179,8 +179,14 @@ with the flow's own merge script, and OpenROAD writes an abstract LEF.
 extracted netlist at the three corners. `make ring-wires` writes the wire of every stage net, the flat
 net's extracted capacitance less the cells' own on their pins, to `build/rings/RING_wires.csv`, and fails
 unless, for every drive, the own ring's wire less the twin's, summed over the loop, is within 5 % of the
-twin loop's switched capacitance at typ_1p20V_27C. `make rings-long` proves the whole divider at the fast corner, outside CI. The figures are in
-`doc/study.rst`.
+twin loop's switched capacitance at typ_1p20V_27C. `make predict` (`mesoring predict`, in `make test`)
+predicts every ring's frequency at every CI corner from our Liberty and the twin characterisation, the
+wires and the flip-flop's clock pin, and fails where a ring more than 15 % off has no row
+`testchip:ring:prediction:RING_CORNER` on `signoff/pending`, or where such a row stands for a ring within
+it. Outside CI, `make cold` and `make hot` run every ring bench at the typical process over -40, 27, 125
+and 150 C and at the slow corner at 150 C, which `make hot` also predicts from its 150 C Liberty, and
+`make rings-long` proves the whole divider at the fast corner. `make study` writes `doc/study.rst` and its
+plot from those runs.
 
 ## Why klayout.db and not flexcell
 
