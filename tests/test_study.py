@@ -188,3 +188,30 @@ def test_unknown_condition_fails(where):
 def test_command_fails_in_one_line(tmp_path):
     with pytest.raises(SystemExit, match=r"^mesoring study: .*report.json is missing"):
         study.main(["--run", "x", "--rings", str(tmp_path), "--out", str(tmp_path / "study.rst")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_errors_least_and_greatest_in_both_orders(order):
+    rows = [{"nand_rise_s": 50e-12, "nand_fall_s": 70e-12, "predicted_nand_rise_s": rise, "predicted_nand_fall_s": 70e-12,
+             "inverter_period_s": 1e-9, "predicted_inverter_period_s": period}
+            for rise, period in ((62e-12, 0.97e-9), (44e-12, 1.01e-9), (50e-12, 1.0e-9))][::order]
+    (enable_low, enable_high), (inverters_low, inverters_high) = study.stage_errors(rows)
+    assert enable_low == pytest.approx(-0.05) and enable_high == pytest.approx(0.10)
+    assert inverters_low == pytest.approx(-0.03) and inverters_high == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_spread_takes_the_greatest_drive_in_both_orders(order):
+    temperatures = (-40.0, 27.0, 150.0)
+    found = {}
+    for drive, ratios in zip(DRIVES, ((0.95, 0.95, 0.95), (0.95, 0.96, 0.97), (1.0, 1.0, 1.01), (0.9,) * 3, (0.9,) * 3)):
+        for temp, ratio in zip(temperatures[::order], ratios):
+            found[rings.ring_name(drive, True), ("typ_1p20V_27C", temp)] = {"frequency": ratio, "energy": 1.0}
+            found[rings.ring_name(drive, False), ("typ_1p20V_27C", temp)] = {"frequency": 1.0, "energy": 1.0}
+    spreads = study.sweep_spread(found)
+    assert spreads["ratio"] == pytest.approx(0.02) and spreads["energy"] == 0.0
+
+
+def test_sweep_without_the_typical_temperature_fails():
+    with pytest.raises(StudyError, match="no run at the typical corner's own temperature"):
+        study.repeat_difference({}, {})

@@ -145,6 +145,21 @@ def worst_error(predictions):
     return max((row["error"] for row in predictions), key=abs)
 
 
+def stage_errors(predictions):
+    """Predicted over measured, less one, of the enable's two delays and of the inverters' period: (least, greatest)."""
+    enable = [(row["predicted_nand_rise_s"] + row["predicted_nand_fall_s"]) / (row["nand_rise_s"] + row["nand_fall_s"])
+              - 1 for row in predictions]
+    inverters = [row["predicted_inverter_period_s"] / row["inverter_period_s"] - 1 for row in predictions]
+    return (min(enable), max(enable)), (min(inverters), max(inverters))
+
+
+def stage_sentence(predictions):
+    (enable_low, enable_high), (inverters_low, inverters_high) = stage_errors(predictions)
+    return (f"The enable's two delays come out {100 * enable_low:+.1f} to {100 * enable_high:+.1f} % off the "
+            f"bench's crossings, and the inverters' share of the period {100 * inverters_low:+.1f} to "
+            f"{100 * inverters_high:+.1f} %.")
+
+
 def prediction_ratio_table(predictions):
     """Own over twin frequency, whole and inverters alone, measured and predicted, at each predicted condition."""
     found = {(row["ring"], row["where"]): row for row in predictions}
@@ -180,6 +195,35 @@ def sweep_table(found):
             rows.append(row)
     headings = ["Drive", "Own / twin"] + [f"{CORNERS[corner].process} {temp:g} C" for corner, temp in conditions]
     return table(headings, rows)
+
+
+def sweep_spread(found):
+    """Greatest change over the typical sweep, of any drive, in the frequency ratio and in the energy ratio."""
+    typical = [key for key in sweep_conditions(found) if key[0] == TYPICAL]
+    spreads = {"ratio": 0.0, "energy": 0.0}
+    for drive in DRIVES:
+        pairs = [pair(found, drive, key, "sweep bench") for key in typical]
+        for what, figure in (("ratio", "frequency"), ("energy", "energy")):
+            values = [own[figure] / twin[figure] for own, twin in pairs]
+            spreads[what] = max(spreads[what], max(values) - min(values))
+    return spreads
+
+
+def repeat_difference(ci, swept):
+    """Greatest relative difference between the CI run's typical benches and the sweep's at the same temperature."""
+    key = (TYPICAL, CORNERS[TYPICAL].temp)
+    found = [abs(swept[name, key]["frequency"] / ci[name, key]["frequency"] - 1)
+             for name in rings.all_names() if (name, key) in swept and (name, key) in ci]
+    if not found:
+        raise StudyError("the sweep holds no run at the typical corner's own temperature to set beside the CI run")
+    return max(found)
+
+
+def sweep_sentence(ci, swept):
+    spreads = sweep_spread(swept)
+    return (f"Over the typical sweep the frequency ratio of no drive moves by more than {spreads['ratio']:.3f} and "
+            f"the energy ratio by more than {spreads['energy']:.3f}. The 27 C runs of ``make cold`` repeat the CI "
+            f"run's typical benches within {100 * repeat_difference(ci, swept):.4f} % in frequency.")
 
 
 def sweep_frequency_table(found):
@@ -226,7 +270,7 @@ def plot(found, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(7, 4.2), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(7.5, 4.2), dpi=100)
     typical = [key for key in sweep_conditions(found) if key[0] == TYPICAL]
     slow = [key for key in sweep_conditions(found) if key[0] != TYPICAL]
     for index, drive in enumerate(DRIVES):
@@ -244,7 +288,7 @@ def plot(found, path):
     axes.set_title("Ring frequency ratio: typical, solid whole ring, dashed inverters alone; squares slow")
     axes.title.set_fontsize(9)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, ncol=5, loc="lower center")
+    axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
     pyplot.close(figure)
@@ -279,8 +323,10 @@ def parts(run, rings_folder, sweep, prediction, liberty):
         "energy": energy_table(ci, CI_CORNERS),
         "prediction": prediction_table(predictions),
         "prediction_ratio": prediction_ratio_table(predictions),
+        "stages": stage_sentence(predictions),
         "prediction_worst": f"{100 * worst_error(predictions):+.2f}",
         "sweep": sweep_table(swept),
+        "sweep_spread": sweep_sentence(ci, swept),
         "sweep_frequency": sweep_frequency_table(swept),
         "cpu": cpu_table(rings_folder, names),
         "plot": PLOT,

@@ -25,14 +25,15 @@ written.
 | command | what it does |
 | --- | --- |
 | `make PDK=ihp-sg13g2` | builds the library into `build/`: layouts in `build/gds/`, CDL and LEF in `build/views/`, extracted netlists, Liberty at three corners in `build/views/lib/` and Verilog with specify delays |
-| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation, the sampler and drives blocks, the ring oscillators and their wire report, a datasheet from this build, `signoff run` on every configuration, and the pending list |
+| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation, the sampler and drives blocks, the ring oscillators, their wire report and their prediction, a datasheet from this build, `signoff run` on every configuration, and the pending list |
 
 Other targets: `make PDK=ihp-sg13g2 views` copies `build/views/` and the rings' abstract LEF into the
 committed `views/`, which must be
 done before a commit that changes a cell or its Liberty; `ring-check`, `tap-lvs` and `hybrid-drc` run those
 checks alone; `models` extracts, characterises and writes Liberty and Verilog, `liberty` and `verilog`
 write them again from the cache without simulating; `hot` writes the 150 C Liberty, which CI neither
-builds nor compares; `sampler` and `drives-block` place and route the two blocks; `rings`, `ring-wires` and `rings-long` build
+builds nor compares, and with `cold` runs the ring sweep over temperature (see Rings); `predict` and `study`
+predict the rings and write `doc/study.rst`; `sampler` and `drives-block` place and route the two blocks; `rings`, `ring-wires` and `rings-long` build
 the ring oscillators, report their wires and prove their divider (see Rings); `datasheet` writes `doc/datasheet.rst`
 from the build; `flexcell-probe` repeats the flexcell evaluation below.
 
