@@ -107,7 +107,8 @@ def test_study_from_a_synthetic_build(build):
     path = write(build)
     text = path.read_text()
     assert "{{" not in text and "make PDK=ihp-sg13g2 test cold hot in a test" in text
-    assert (build / "doc" / study.PLOT).read_bytes().startswith(b"\x89PNG")
+    plot = (build / "doc" / study.PLOT).read_bytes()
+    assert plot.startswith(b"\x89PNG") and b"mesoring study" in plot
 
     # own over twin 0.950 at every corner and temperature, 5 % more energy, cells 6/5 and rings 1966/1709.6
     assert re.search(r"^1 +894 +941 +0\.950 ", text, re.M)

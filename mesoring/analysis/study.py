@@ -290,7 +290,7 @@ def plot(found, path):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
-    figure.savefig(path, metadata={"Software": None})
+    figure.savefig(path, metadata={"Software": "mesoring study (mesoring/analysis/study.py)"})
     pyplot.close(figure)
 
 
