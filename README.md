@@ -223,22 +223,28 @@ the own checks, the characterisation, the two blocks, the rings and the four sig
 and each target prints its wall and CPU time on a `time:` line. The rings need only the drawn cells, so
 their build and signoff run start first and run beside the characterisation.
 
-| target | cost in `.ci/run` on a fresh clone of commit d96a32e, empty HOME, 8 cores (wall, CPU) |
+| target | cost in `.ci/run` on a fresh clone of commit 2ebb6db, empty HOME, 8 cores (wall, CPU) |
 | --- | --- |
-| whole `.ci/run`, including the virtual environment | 1089 s (18 min 9 s), 123.0 min of CPU (user and system) |
-| `rings`, ten rings placed, routed and streamed | 86 s, 2.6 min |
-| `signoff-rings` (spec 848 s, drc 125 s, faults 87 s, lvs and pex 29 s as signoff prints them) | 938 s, 64.1 min |
-| ring benches inside `signoff-rings`, ngspice CPU at typ, slow and fast | 19.0, 19.4 and 19.4 min |
-| `pytest` (ring check, tap LVS, hybrid-row, datasheet and wire cases, characteriser and input-capacitance tests with their ngspice runs) | 790 s, 7.1 min |
-| `characterise`, 25 cells at three corners on 8 workers | 370 s, 23.0 min |
-| `sampler`, the flow from netlist to GDS and its test | 154 s, 2.1 min |
-| `drives-block`, the same for the second drives | 180 s, 3.2 min |
-| `signoff-mesoring` (faults 258 s, routed 49 s, abutment 44 s, arcs 42 s as signoff prints them) | 309 s, 8.8 min |
-| `signoff-drives`, after `signoff-mesoring` | 29 s, 2.7 min |
-| `signoff-kit_twins` | 31 s, 1.3 min |
-| `ring-bench-test`, `ring-wires` | 142 s, 4 s |
-| `hybrid-drc`, `tap-lvs`, `ring-check`, `datasheet-test` | 231 s, 212 s, 115 s, 38 s |
+| whole `.ci/run`, including the virtual environment | 1003 s for `make test`, 16 min 43 s in all, 121.1 min of CPU (user and system) |
+| `rings`, ten rings placed, routed and streamed | 59 s, 2.0 min |
+| `signoff-rings` (spec 820 s, drc 107 s, faults 74 s, lvs and pex 29 s as signoff prints them) | 897 s, 60.6 min |
+| ring benches inside `signoff-rings`, ngspice CPU at typ, slow and fast | 18.2, 18.4 and 18.6 min |
+| `predict`, after `signoff-rings` and `ring-wires` | 2 s |
+| `pytest` (ring check, tap LVS, hybrid-row, datasheet, wire, prediction and study cases, characteriser and input-capacitance tests with their ngspice runs) | 793 s, 6.8 min |
+| `characterise`, 25 cells at three corners on 8 workers, 10 slews by 9 loads | 453 s, 28.1 min |
+| `sampler`, the flow from netlist to GDS and its test | 145 s, 2.0 min |
+| `drives-block`, the same for the second drives | 175 s, 3.0 min |
+| `signoff-mesoring` (faults 217 s, routed 54 s, abutment 48 s, arcs 43 s as signoff prints them) | 274 s, 8.5 min |
+| `signoff-drives`, after `signoff-mesoring` | 32 s, 2.4 min |
+| `signoff-kit_twins` | 27 s, 1.1 min |
+| `ring-bench-test`, `ring-wires` | 124 s, 4 s |
+| `hybrid-drc`, `tap-lvs`, `ring-check`, `datasheet-test` | 197 s, 168 s, 81 s, 32 s |
 
-The rings' build and signoff run are the longest chain and end the job, with their 30 bench runs (58
-minutes of ngspice CPU) beside the characterisation, the Python tests and the blocks. A 2-core machine
-should need about 65 to 75 minutes, from the 123 minutes of CPU. That estimate was not run.
+The rings' build and signoff run are the longest chain and end the job, with their 30 bench runs (55
+minutes of ngspice CPU) beside the characterisation, the Python tests and the blocks, and the prediction
+follows them in 2 s. A 2-core machine should need about 65 to 75 minutes, from the 121 minutes of CPU.
+That estimate was not run.
+
+`make cold` and `make hot` are not in CI. In the run named in `doc/study.rst` they took 439 s (44 CPU-minutes)
+and 96 s, 385 s and 275 s (the 150 C characterisation, the typical sweep at 125 and 150 C, and the slow
+sweep at 150 C; 12, 39 and 19 CPU-minutes), 21 min 26 s in all on 8 cores.
