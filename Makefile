@@ -108,7 +108,7 @@ SWEEP = signoff sim signoff/rings.toml $(RINGS) -j $(JOBS)
 cold: rings
 	$(TIMED) $(SWEEP) --corner typ_1p20V_27C --at temp=-40,27 --out $(BUILD)/sweep/cold
 
-hot: extract rings ring-wires
+hot: extract ring-wires
 	$(TIMED) $(PYTHON) -m mesoring characterise --jobs $(JOBS) --corner $(HOT) $(CELLS) $(TWINS) $(FLOP)
 	$(MAKE) liberty LIBERTY_CORNERS=$(HOT)
 	$(TIMED) $(SWEEP) --corner typ_1p20V_27C --at temp=125,150 --out $(BUILD)/sweep/hot_typ
@@ -196,7 +196,7 @@ predict: signoff-rings ring-wires
 
 # STUDY: doc/study.rst and its plot from the runs of make test, make cold and make hot in one working tree
 STUDY_RUN ?= make PDK=$(KIT) test cold hot in the working tree of commit $(shell git rev-parse --short HEAD)
-study:
+study: $(VENV)/done
 	$(PYTHON) -m mesoring study --run "$(STUDY_RUN)" --rings $(BUILD)/signoff/rings --sweep $(BUILD)/sweep \
 	  --prediction $(BUILD)/predict --liberty $(LIB) --out doc/study.rst
 

@@ -1,10 +1,18 @@
 import argparse
+import importlib
 import os
 import sys
 from pathlib import Path
 
 from . import kit
 from .liberty import LibertyError
+
+# commands whose module reads its own arguments
+OWN_PARSERS = {
+    "wires": (".rings.wires", "inter-cell wire of every ring's stage nets, as build/rings/RING_wires.csv"),
+    "predict": (".analysis.predict", "ring frequencies from the Liberty beside the benches' own"),
+    "study": (".analysis.study", "doc/study.rst from the ring runs, the sweep and the prediction"),
+}
 
 
 def build_cells(build, names):
@@ -99,24 +107,13 @@ def main(argv=None):
     rings.add_argument("--lef", type=Path, default=Path("build/views/lef"), help="folder of the own cells' LEF")
     rings.add_argument("--cdl", type=Path, default=Path("build/views/cdl"), help="folder of the own cells' CDL")
     rings.add_argument("names", nargs="*", help="ring_xD and ring_kit_D; all ten when none is given")
-    wires = commands.add_parser("wires", help="inter-cell wire of every ring's stage nets, as build/rings/RING_wires.csv")
-    wires.add_argument("--extracted", type=Path, default=Path("build/extracted"), help="folder of RING.spice")
-    wires.add_argument("--cells", type=Path, help="folder of the cells' CELL.spice (default: --extracted)")
-    wires.add_argument("--out", type=Path, default=Path("build/rings"))
-    wires.add_argument("--liberty", type=Path, default=Path("build/views/lib"),
-                       help="folder of the Liberty files and the flip-flop's clock pin, at typ")
-    wires.add_argument("names", nargs="*", help="rings; all ten when none is given")
-    commands.add_parser("predict", add_help=False, help="ring frequencies from the Liberty beside the benches' own")
-    commands.add_parser("study", add_help=False, help="doc/study.rst from the ring runs, the sweep and the prediction")
+    for name, (_, about) in OWN_PARSERS.items():
+        commands.add_parser(name, add_help=False, help=about)
     commands.add_parser("check-kit", help="stop unless PDK is ihp-sg13g2 and the kit is installed")
-    if argv is None:
-        argv = sys.argv[1:]
-    if argv[:1] == ["predict"]:
-        from .analysis import predict
-        return predict.main(argv[1:])
-    if argv[:1] == ["study"]:
-        from .analysis import study
-        return study.main(argv[1:])
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] and argv[0] in OWN_PARSERS:
+        kit.check_environment()
+        return importlib.import_module(OWN_PARSERS[argv[0]][0], __package__).main(argv[1:])
     args = parser.parse_args(argv)
 
     kit.check_environment()
@@ -136,9 +133,6 @@ def dispatch(args):
         except ring.RingError as error:
             raise SystemExit(f"mesoring ring: {error}") from None
         print("\n".join(written))
-    elif args.command == "wires":
-        from .rings import wires
-        return wires.run(args.names, args.extracted, args.out, args.cells, args.liberty)
     elif args.command == "ring-check":
         from .checks import ringcheck
         return ringcheck.main(args.layouts, args.work)

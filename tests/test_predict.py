@@ -188,6 +188,13 @@ def test_condition_to_corner(where, corner):
     assert predict.corner_of(where) == corner
 
 
+@pytest.mark.parametrize("where, found", [("typ_1p20V_27C", ("typ_1p20V_27C", 27.0)),
+                                          ("slow_1p08V_125C temp=150.0", ("slow_1p08V_125C", 150.0)),
+                                          ("typ_1p20V_27C temp=-40", ("typ_1p20V_27C", -40.0))])
+def test_condition_names_its_corner_and_temperature(where, found):
+    assert predict.condition(where) == found
+
+
 @pytest.mark.parametrize("where", ["nokit_1p8V_25C", "typ_1p20V_27C vdd=1.1", "typ_1p20V_27C temp=hot", ""])
 def test_unknown_condition_fails(where):
     with pytest.raises(PredictError, match="is neither a corner"):

@@ -182,8 +182,8 @@ def test_template_and_tables_must_agree(tmp_path):
 
 @pytest.mark.parametrize("where", ["nokit_1p8V_25C", "typ_1p20V_27C temp=warm"])
 def test_unknown_condition_fails(where):
-    with pytest.raises(StudyError, match="is not a corner"):
-        study.condition(where)
+    with pytest.raises(predict.PredictError, match="is neither a corner"):
+        study.label(where)
 
 
 def test_command_fails_in_one_line(tmp_path):

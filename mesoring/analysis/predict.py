@@ -187,16 +187,20 @@ class Measured:
     figures: dict
 
 
-def corner_of(where):
-    """The characterised corner of a bench's condition (typ_1p20V_27C, or NAME temp=T), or None if none is."""
+def condition(where):
+    """(corner name, temperature in C) of a bench condition: a corner, or a corner with temp=T."""
     match = WHERE.match(where)
     if not match or match.group(1) not in CORNERS:
         raise PredictError(f"the condition {where!r} is neither a corner ({', '.join(CORNERS)}) nor one with "
                            f"temp=T")
     base = CORNERS[match.group(1)]
-    if match.group(2) is None:
-        return base.name
-    temp = float(match.group(2))
+    return base.name, float(match.group(2)) if match.group(2) is not None else base.temp
+
+
+def corner_of(where):
+    """The characterised corner of a bench's condition, or None if none is."""
+    name, temp = condition(where)
+    base = CORNERS[name]
     found = [item.name for item in CORNERS.values()
              if (item.process, item.vdd) == (base.process, base.vdd) and math.isclose(item.temp, temp)]
     return found[0] if found else None
@@ -262,9 +266,8 @@ def read_bench(folder, ring, where):
     return found
 
 
-def measured(folder, names, signed):
-    """Every named ring's figures at every condition of one run; signed runs are checked against report.json."""
-    figures = read_report(folder) if signed else None
+def measured(folder, names, figures=None):
+    """Every named ring's figures at every condition of one run, checked against report.json's figures if given."""
     values = read_values(folder)
     found = []
     for ring in names:
@@ -409,7 +412,8 @@ def run(folders, names, liberty, wires, pending, out=None):
 
     folders: (folder, signed) pairs, signed for a signoff run with report.json, not for signoff sim.
     """
-    measurements = [item for folder, signed in folders for item in measured(folder, names, signed)]
+    measurements = [item for folder, signed in folders
+                    for item in measured(folder, names, read_report(folder) if signed else None)]
     libraries, results, untabled = {}, [], []
     for item in measurements:
         corner = corner_of(item.where)
@@ -437,14 +441,16 @@ def run(folders, names, liberty, wires, pending, out=None):
                          f"{100 * TARGET:g} % target")
     explained = [item for item in results if abs(item.error) > EXPLAIN]
     if explained:
-        lines.append(f"{len(explained)} predictions are more than {100 * EXPLAIN:g} % off, which the study explains")
+        lines.append(f"{len(explained)} predictions are more than {100 * EXPLAIN:g} % off, and the study must "
+                     f"explain them")
     if out:
         write_csv(out, results)
     return "\n".join(lines), faults
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="mesoring predict", description="ring frequencies from the Liberty tables, beside the benches' own")
+    parser = argparse.ArgumentParser(prog="mesoring predict",
+                                     description="ring frequencies from the Liberty tables, beside the benches' own")
     parser.add_argument("--signoff", type=Path, action="append", default=[],
                         help="output folder of signoff run signoff/rings.toml, with report.json")
     parser.add_argument("--sim", type=Path, action="append", default=[],

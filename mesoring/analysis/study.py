@@ -46,24 +46,15 @@ def read_prediction(path):
     return rows
 
 
-def condition(where):
-    """(corner name, temperature in C) of a bench condition such as typ_1p20V_27C temp=-40.0."""
-    match = predict.WHERE.match(where)
-    if not match or match.group(1) not in CORNERS:
-        raise StudyError(f"the condition {where!r} is not a corner with an optional temp=T")
-    temp = float(match.group(2)) if match.group(2) is not None else CORNERS[match.group(1)].temp
-    return match.group(1), temp
-
-
 def label(where):
-    corner, temp = condition(where)
+    corner, temp = predict.condition(where)
     return f"{CORNERS[corner].process} {CORNERS[corner].vdd:.2f} V {temp:g} C"
 
 
 def by_condition(measurements):
     found = {}
     for item in measurements:
-        key = (item.ring, condition(item.where))
+        key = (item.ring, predict.condition(item.where))
         if key in found:
             raise StudyError(f"{item.ring} at {label(item.where)} is in two runs")
         found[key] = item.figures
@@ -307,12 +298,12 @@ def fill(template, parts):
 def parts(run, rings_folder, sweep, prediction, liberty):
     names = rings.all_names()
     report = predict.read_report(rings_folder)
-    ci = by_condition(predict.measured(rings_folder, names, True))
+    ci = by_condition(predict.measured(rings_folder, names, report))
     sweeps = []
     for name in SWEEPS:
         if not (Path(sweep) / name).is_dir():
             raise StudyError(f"{Path(sweep) / name} is missing; make cold and make hot write it")
-        sweeps += predict.measured(Path(sweep) / name, names, False)
+        sweeps += predict.measured(Path(sweep) / name, names)
     swept = by_condition(sweeps)
     predictions = read_prediction(Path(prediction) / "ci.csv") + read_prediction(Path(prediction) / "hot.csv")
     library = Library(liberty, TYPICAL)
@@ -343,7 +334,8 @@ def write(run, rings_folder, sweep, prediction, liberty, out, template=TEMPLATE)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="mesoring study", description="doc/study.rst: what the rings cost in area, speed and energy per drive")
+    parser = argparse.ArgumentParser(prog="mesoring study",
+                                     description="doc/study.rst: what the rings cost in area, speed and energy per drive")
     parser.add_argument("--run", required=True, help="the run that made the reports, named in the document")
     parser.add_argument("--rings", type=Path, default=Path("build/signoff/rings"),
                         help="output of signoff run signoff/rings.toml")
