@@ -180,6 +180,24 @@ def test_widths():
                       "tiehi": 1920, "tielo": 1920, "fill": 480}
 
 
+@pytest.mark.parametrize("name, area", [("inv_x1", 0.2418), ("clkbuf_x4", 0.3042), ("clkbuf_x16", 1.5210)])
+def test_input_gate_area(name, area, designs):
+    """Worked from the CDL's widths: (nmos + pmos) x 0.13 um on A."""
+    text = lef.lef(designs[name])
+    assert f"ANTENNAGATEAREA {area:.4f} LAYER Metal1 ;" in text
+    assert text.count("ANTENNAGATEAREA") == 1
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_every_input_states_its_gate_area(name, designs):
+    design = designs[name]
+    text = lef.lef(design)
+    inputs = [pin.name for pin in design.pins if pin.direction == "INPUT"]
+    assert text.count("ANTENNAGATEAREA") == len(inputs)
+    for pin in inputs:
+        assert re.search(rf"PIN {pin}\n.*?ANTENNAGATEAREA (?!0\.0000 )[\d.]+ LAYER Metal1 ;.*?END {pin}", text, re.S)
+
+
 def test_sites_file_has_both_sites():
     text = lef.sites()
     assert "SITE MesoSite" in text and "SIZE 0.48 BY 5.04 ;" in text

@@ -22,6 +22,11 @@ def sites():
             f"  SIZE {width} BY {um(KIT_SITE_HEIGHT + T.height)} ;\nEND {HYBRID}\n\nEND LIBRARY\n")
 
 
+def gate_area(design, pin):
+    """Gate oxide area on an input pin in um2, all fingers of every device whose gate it is."""
+    return sum(mos.width * mos.length for mos in design.devices if mos.gate == pin) * 1e-6
+
+
 def lef(design):
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {design.name}", f"  CLASS {design.lef_class} ;", "  ORIGIN 0 0 ;",
@@ -29,6 +34,9 @@ def lef(design):
              f"  SIZE {um(design.width)} BY {um(T.height)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
     for pin in sorted(design.pins, key=lambda pin: design.ports.index(pin.name)):
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        area = gate_area(design, pin.name) if pin.direction == "INPUT" else 0
+        if area:
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area:.4f} LAYER Metal1 ;"]
         if pin.use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {pin.layer} ;"]

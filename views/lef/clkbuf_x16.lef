@@ -20,6 +20,8 @@ MACRO clkbuf_x16
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.5210 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 0.38 1.525 0.58 2.575 ;

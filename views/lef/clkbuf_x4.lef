@@ -20,6 +20,8 @@ MACRO clkbuf_x4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3042 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 0.38 1.525 0.58 2.575 ;

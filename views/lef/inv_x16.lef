@@ -20,6 +20,8 @@ MACRO inv_x16
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 3.8688 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 0.38 1.525 0.58 2.575 ;

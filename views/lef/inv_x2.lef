@@ -20,6 +20,8 @@ MACRO inv_x2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 0.38 1.525 0.58 2.575 ;

@@ -20,6 +20,8 @@ MACRO inv_x8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.9344 LAYER Metal1 ;
     PORT
       LAYER Metal2 ;
         RECT 0.38 1.525 0.58 2.575 ;
