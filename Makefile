@@ -56,7 +56,7 @@ $(error the kit folder $(PDK_ROOT)/$(KIT) does not exist or has no libs.tech)
 endif
 export PDK PDK_ROOT
 
-.PHONY: all cells rings extract characterise liberty verilog models hot cold predict study views sampler drives-block ring-check tap-lvs hybrid-drc \
+.PHONY: all cells rings extract characterise liberty verilog models hot cold predict study views sampler drives-block shift-chain ring-check tap-lvs hybrid-drc \
         datasheet datasheet-test test pytest signoff signoff-rings signoff-mesoring signoff-drives signoff-kit_twins ring-wires ring-bench-test rings-long flexcell-probe clean
 
 all: models
@@ -141,6 +141,10 @@ sampler: models
 # The second drives get a block of their own, with buf_x2 as the smallest buffer
 drives-block: models
 	$(call orfs_block,drives,test_drives_block.py,MIN_BUF_CELL_AND_PORTS='buf_x2 A X')
+
+# The shift chain: kit flip-flops and a clock tree of our clkbuf cells on MesoHybrid rows
+shift-chain: models
+	$(call orfs_block,shift_chain,test_shift_chain.py,PLACE_SITE=MesoHybrid)
 
 # RINGS: mesoring ring writes rtl/RING.v, the CDL and the placement script; OpenROAD places and routes them
 # (flow/rings/ring.tcl) and KLayout streams the GDS with the flow's own merge script
