@@ -1,8 +1,9 @@
 # Mesoring: guard-ringed standard cells for IHP SG13G2
 #   make PDK=ihp-sg13g2            build the library into build/
 #   make PDK=ihp-sg13g2 test       tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation,
-#                                  sampler and drives blocks, rings, signoff runs of the central cells, the
-#                                  second drives, the kit twins and the rings, the rings' prediction, pending list
+#                                  sampler and drives blocks, rings, shift chain, signoff runs of the central
+#                                  cells, the second drives, the kit twins, the rings and the shift chain, the
+#                                  rings' prediction, the worked clock-tree stages, pending list
 #   make PDK=ihp-sg13g2 cold       every ring bench at typical over -40 and 27 C (signoff sim), not in CI
 #   make PDK=ihp-sg13g2 hot        Liberty at slow_1p08V_150C, every ring bench at typical over 125 and 150 C
 #                                  and at slow at 150 C, and their prediction; not in CI
@@ -10,6 +11,8 @@
 #   make PDK=ihp-sg13g2 study      doc/study.rst from this build's test, cold and hot runs
 #   make PDK=ihp-sg13g2 sampler    the sampler block, placed and routed by OpenROAD-flow-scripts
 #   make PDK=ihp-sg13g2 drives-block  the same for the second drives
+#   make PDK=ihp-sg13g2 shift-chain   kit flip-flops on a tree of our clock buffers, on MesoHybrid rows
+#   make PDK=ihp-sg13g2 clock-stage   clock-tree stages worked by hand beside the chain's signoff report
 #   make PDK=ihp-sg13g2 rings      the ten ring oscillators, placed by script and routed by OpenROAD
 #   make PDK=ihp-sg13g2 ring-wires the inter-cell wire of every ring's stage nets
 #   make PDK=ihp-sg13g2 rings-long the whole divider of ring_x1 and its twin at the fast corner, not in CI
@@ -57,7 +60,7 @@ endif
 export PDK PDK_ROOT
 
 .PHONY: all cells rings extract characterise liberty verilog models hot cold predict study views sampler drives-block shift-chain ring-check tap-lvs hybrid-drc \
-        datasheet datasheet-test test pytest signoff signoff-rings signoff-mesoring signoff-drives signoff-kit_twins ring-wires ring-bench-test rings-long flexcell-probe clean
+        datasheet datasheet-test test pytest signoff signoff-rings signoff-mesoring signoff-drives signoff-kit_twins signoff-shift_chain clock-stage ring-wires ring-bench-test rings-long flexcell-probe clean
 
 all: models
 
@@ -227,7 +230,7 @@ pytest: cells
 	$(TIMED) $(PYTHON) -m pytest -q --ignore=tests/built
 
 # SIGN-OFF: ONLY A LAST LINE OF SIGNOFF PASS IS SIGNED OFF; OPEN MEANS EVERY MISS IS ON signoff/pending
-signoff: signoff-rings signoff-mesoring signoff-drives signoff-kit_twins
+signoff: signoff-rings signoff-mesoring signoff-drives signoff-kit_twins signoff-shift_chain
 
 # the rings need only the drawn cells, so they are judged beside the characterisation
 signoff-rings: rings
@@ -243,9 +246,20 @@ signoff-drives: signoff-mesoring drives-block
 signoff-kit_twins: models
 	$(TIMED) signoff run signoff/kit_twins.toml
 
+signoff-shift_chain: shift-chain
+	$(TIMED) signoff run signoff/shift_chain.toml
+
+# one clock-tree stage at each corner worked from our Liberty and signoff's extraction, beside its timing report
+SIGNOFF_CORNERS := slow_1p08V_125C typ_1p20V_25C fast_1p32V_m40C
+clock-stage: signoff-shift_chain
+	for corner in $(SIGNOFF_CORNERS); do \
+	  $(PYTHON) -m mesoring clock-stage --timing $(BUILD)/signoff/shift_chain/timing/func/$$corner \
+	    --out $(BUILD)/shift_chain/clock_$$corner.json || exit 1; \
+	done
+
 # Independent targets share the cores, the longest chain first. -k lets every check finish and report.
 test:
-	@status=0; $(MAKE) -k -j$(JOBS) --output-sync=target signoff pytest predict ring-bench-test ring-wires datasheet-test tap-lvs hybrid-drc ring-check || status=$$?; \
+	@status=0; $(MAKE) -k -j$(JOBS) --output-sync=target signoff pytest predict clock-stage ring-bench-test ring-wires datasheet-test tap-lvs hybrid-drc ring-check || status=$$?; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 flexcell-probe: $(VENV)/done

@@ -35,7 +35,10 @@ First review
      - blocker
      - The patch names one buffer and one weaker cell and states the added delay from an STA run. If no
        legal swap beats the margin, the case stays a listed miss. Nothing is tuned to make it fail.
-     - Not built (``faults:patch:weak_clock_buffer``, ``shift_chain:*``).
+     - The clean margin is measured: the chain's flow repairs hold with a 50 ps margin stated in
+       ``flow/shift_chain/config.mk``, and ``signoff run signoff/shift_chain.toml`` (the run named in
+       ``doc/shift_chain.rst``) gives 61.7 ps of hold slack at fast_1p32V_m40C on a shift path, 118.4 ps
+       at typical and 177.8 ps at slow. The fault is not planted yet (``faults:patch:weak_clock_buffer``).
    * - R3
      - Views written straight into ``views/`` made committed and built one file, so a stale commit could
        never be caught.
@@ -292,8 +295,37 @@ built library's Liberty, the kit's Liberty and the flow's clock tree script.
        has the same process and supply), and stops where one is missing or not a number
        (``tests/test_characterise.py``). Every committed Liberty holds the kit's ``default_max_fanout``.
        The wire-load defaults are left out, because they act only through ``wire_load`` groups, which our
-       Liberty has none of, and the flows here estimate wires from placement. The SDC and the root
-       distance wait for the chain issue (``shift_chain:*``).
+       Liberty has none of, and the flows here estimate wires from placement.
+       ``flow/shift_chain/shift_chain.sdc`` sets ``set_max_fanout 8`` and ``flow/shift_chain/config.mk``
+       sets ``CTS_BUF_DISTANCE = 100``. In the routed chain the root drives 8 buffers and no clock buffer
+       drives more (``tests/built/test_shift_chain.py``, which fails a copy of the database with a ninth
+       sink), and signoff's electrical check passes at every corner.
+
+Found while building the shift chain
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - The tree builder balances the tree with dummy loads, the smallest inverter that is not don't-use.
+       With our data cells don't-use, it hung six ``sg13g2_inv_1`` on the chain's clock nets, so the tree
+       was no longer our cells alone. Without a tree buffer it also used ``clkbuf_x16`` at every level.
+     - ``CTS_ARGS`` adds ``-dont_use_dummy_load``, ``clkbuf_x16`` as the root and ``clkbuf_x4`` as the
+       tree buffer.
+     - ``tests/built/test_shift_chain.py`` traces the clock from the port and fails any other cell on
+       it, including a kit buffer spliced into a copy of the database.
+   * - C2
+     - Our LEF gave no gate area on input pins, so signoff's antenna check on the chain noted the clock
+       buffers' inputs as not checked.
+     - Every input pin states ``ANTENNAGATEAREA`` on Metal1 from the CDL's widths and lengths.
+     - ``tests/test_views.py`` works three areas from the CDL and holds every input to one; the chain's
+       antenna check then ran with no such note.
 
 Found while building the prediction
 -----------------------------------

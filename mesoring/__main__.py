@@ -12,6 +12,7 @@ OWN_PARSERS = {
     "wires": (".rings.wires", "inter-cell wire of every ring's stage nets, as build/rings/RING_wires.csv"),
     "predict": (".analysis.predict", "ring frequencies from the Liberty beside the benches' own"),
     "study": (".analysis.study", "doc/study.rst from the ring runs, the sweep and the prediction"),
+    "clock-stage": (".analysis.tree", "clock-tree stages worked by hand beside signoff's timing report"),
 }
 
 

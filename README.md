@@ -25,7 +25,7 @@ written.
 | command | what it does |
 | --- | --- |
 | `make PDK=ihp-sg13g2` | builds the library into `build/`: layouts in `build/gds/`, CDL and LEF in `build/views/`, extracted netlists, Liberty at three corners in `build/views/lib/` and Verilog with specify delays |
-| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation, the sampler and drives blocks, the ring oscillators, their wire report and their prediction, a datasheet from this build, `signoff run` on every configuration, and the pending list |
+| `make PDK=ihp-sg13g2 test` | Python tests, rebuild, ring check, tap LVS, hybrid-row DRC, characterisation, the sampler and drives blocks, the ring oscillators, their wire report and their prediction, the shift chain and its worked clock-tree stages, a datasheet from this build, `signoff run` on every configuration, and the pending list |
 
 Other targets: `make PDK=ihp-sg13g2 views` copies `build/views/` and the rings' abstract LEF into the
 committed `views/`, which must be
@@ -81,7 +81,7 @@ meet kit rows only in this check.
 | `mesoring/characterise/` | ngspice decks, the run pool, tables and the Liberty writer |
 | `mesoring/checks/` | the ring check, the tap LVS, the hybrid-row DRC and the report reader they share |
 | `mesoring/rings/` | the ring instance list and its writers, the wire report and the rings' Liberty loads |
-| `mesoring/analysis/` | the datasheet, the ring prediction and the ring study |
+| `mesoring/analysis/` | the datasheet, the ring prediction, the ring study and the clock-tree figures of the shift chain |
 
 ## Characterisation
 
@@ -149,6 +149,15 @@ clkbuf_x4 driving four inv_x2). It shares the sampler's settings in `flow/mesosi
 Liberty files and `buf_x2` as the smallest buffer. It is filled with the central `fill`, so `signoff/drives.toml`
 lists fill as a `[[cell]]`, which signoff's block LVS needs. `tests/built/test_drives_block.py` holds its
 masters to the five cells and fill.
+
+The shift chain (`rtl/shift_chain.v`, `flow/shift_chain/`, `make PDK=ihp-sg13g2 shift-chain`) is the first
+block on MesoHybrid rows: 130 kit flip-flops chosen by synthesis, clocked through a tree of `clkbuf_x16` and
+`clkbuf_x4`, with kit logic and kit repair buffers on the CoreSite rows and our tree, tie and fill on the
+MesoSite rows. It shares `flow/views.mk` (our views and tracks) with the MesoSite blocks, and has its own
+PDN script, SDC and post-tree repair (`flow/post_cts.tcl`). `tests/built/test_shift_chain.py` reads its
+`6_final.odb`, `signoff/shift_chain.toml` signs it off at the three corners, and `make clock-stage` gives the
+tree's latency, skew and slew at each corner and works its buffer stages by hand beside signoff's timing
+report. `doc/shift_chain.rst` is its engineering note.
 
 ## Rings
 
