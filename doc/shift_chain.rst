@@ -191,14 +191,15 @@ and 0.5 ps to the CLK pin, 89.5 ps in all, on a rising edge.
   Across the load (a fraction of 0.0862), the 40 ps row gives 66.18 + 0.0862 x 10.22 = 67.06 ps and the
   96.6 ps row 91.44 + 0.0862 x 10.15 = 92.32 ps. Across the slew (0.571) the delay is
   67.06 + 0.571 x 25.26 = 81.47 ps.
-- The Elmore delay of the extracted wire into the leaf is 3.22 ps, and to the CLK pin 0.43 ps.
-- With the late derate, 1.05 x (3.22 + 81.47 + 0.43) = 89.4 ps against signoff's 89.5 ps (-0.13 %).
-  The falling table gives 88.0 ps (-1.6 %).
+- The Elmore delay of the extracted wire into the leaf is 3.24 ps, and to the CLK pin 0.51 ps, with each
+  coupling capacitance taken to ground at its node on the net.
+- With the late derate, 1.05 x (3.24 + 81.47 + 0.51) = 89.5 ps against signoff's 89.5 ps (-0.03 %).
+  The falling table gives 88.1 ps (-1.5 %).
 
 ``make clock-stage`` repeats this for every stage between two clock buffers on that path at all three
 corners and fails when one differs from the report by more than 3 % or lies nearer the other edge's
 table. The level-2 ``clkbuf_x4`` stages agree within +0.9 to +2.3 %, and their other edge is off by
-+5.7 to +6.7 %. The leaf stages agree within 0.2 %, with the other edge off by -1.6 to -3.6 %, because
++5.7 to +6.7 %. The leaf stages agree within 0.03 %, with the other edge off by -1.5 to -3.5 %, because
 ``clkbuf_x16`` is balanced. A factor of 2 is caught everywhere, and a swapped edge at the ``clkbuf_x4``
 stages.
 

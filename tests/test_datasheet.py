@@ -234,8 +234,9 @@ def test_same_cell_in_other_units():
         assert value == pytest.approx(second[label], rel=1e-9), label
     assert first["delay, rise"] == pytest.approx(43.3333e-12, rel=1e-5)
     assert first["switching energy a cycle"] == pytest.approx(10.18e-15, rel=1e-6)
-    assert first["input capacitance"] == pytest.approx(3.6e-15)
-    assert first["leakage, A=0"] == pytest.approx(40e-12) and first["leakage, A=1"] == pytest.approx(84e-12)
+    assert first["input capacitance"] == pytest.approx(3.6e-15, rel=1e-6, abs=0)
+    assert first["leakage, A=0"] == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert first["leakage, A=1"] == pytest.approx(84e-12, rel=1e-6, abs=0)
 
 
 def test_missing_unit_fails(tmp_path):

@@ -118,8 +118,12 @@ def read_spef(path):
                 master = words[words.index("*D") + 1] if "*D" in words else "port"
                 net.pins[expand(words[1])] = (words[2], master)
             elif section == "*CAP" and len(words) in (3, 4):
-                node = expand(words[1])
-                net.caps[node] = net.caps.get(node, 0.0) + float(words[-1]) * scales["C_UNIT"]
+                # a coupling capacitor is taken to ground at whichever of its two nodes lies on this net
+                nodes = [expand(word) for word in words[1:-1]]
+                own = [node for node in nodes if node in net.pins or node.rpartition(":")[0] == net.name]
+                if not own:
+                    raise TreeError(f"{path}: net {net.name} has a capacitor on no node of its own: {line}")
+                net.caps[own[0]] = net.caps.get(own[0], 0.0) + float(words[-1]) * scales["C_UNIT"]
             elif section == "*RES" and len(words) == 4:
                 net.resistors.append((expand(words[1]), expand(words[2]), float(words[3]) * scales["R_UNIT"]))
             else:
@@ -156,6 +160,8 @@ def elmore(net, driver, sink, pin_caps):
                 raise TreeError(f"net {net.name}: the resistors form a loop at {other}")
             parent[other] = (node, ohm)
             stack.append(other)
+    if sink not in parent:
+        raise TreeError(f"net {net.name}: {sink} is not connected to {driver} by resistors")
     downstream = {node: net.caps.get(node, 0.0) + pin_caps.get(node, 0.0) for node in order}
     for node in reversed(order[1:]):
         downstream[parent[node][0]] += downstream[node]
@@ -186,7 +192,9 @@ class Cells:
         figures = cell["inputs"].get(pin)
         if figures is None:
             raise TreeError(f"{master} has no input pin {pin} in its Liberty")
-        value = figures.get(f"{edge}_capacitance", figures.get("capacitance"))
+        value = figures.get(f"{edge}_capacitance")
+        if value is None:
+            value = figures.get("capacitance")
         if value is None:
             raise TreeError(f"{master} pin {pin} has no capacitance")
         return value * cell["cap"]
@@ -235,11 +243,17 @@ def session(folder):
     return Session(values["libs"], values["odb"][0], values["spef"][0], values["sdc"], derates)
 
 
+def node(pin):
+    """A report's instance/pin as the SPEF's instance:pin; only the last divider separates the pin."""
+    instance, _, name = pin.rpartition("/")
+    return f"{instance}:{name}"
+
+
 def work(before, point, sink, kind, nets, cells, derates):
     """One stage by hand: wire into the buffer, its Liberty delay at the extracted load, wire to the sink."""
     edge = EDGES[point.edge]
     buffer = point.pin.rsplit("/", 1)[0]
-    driver = before.pin.replace("/", ":")
+    driver = node(before.pin)
     net_in = net_driven_by(nets, driver)
     net_out = net_driven_by(nets, f"{buffer}:X")
 
@@ -249,7 +263,7 @@ def work(before, point, sink, kind, nets, cells, derates):
 
     load = net_out.total + sum(pin_caps(net_out).values())
     wire_in = elmore(net_in, driver, f"{buffer}:A", pin_caps(net_in))
-    wire_out = elmore(net_out, f"{buffer}:X", sink.pin.replace("/", ":"), pin_caps(net_out)) if sink else 0.0
+    wire_out = elmore(net_out, f"{buffer}:X", node(sink.pin), pin_caps(net_out)) if sink else 0.0
     slew = before.slew * 1e-9
     cell = cells.delay(point.cell, edge, slew, load)
     swapped = cells.delay(point.cell, "fall" if edge == "rise" else "rise", slew, load)
