@@ -252,7 +252,7 @@ signoff-shift_chain: shift-chain
 # one clock-tree stage at each corner worked from our Liberty and signoff's extraction, beside its timing report
 SIGNOFF_CORNERS := slow_1p08V_125C typ_1p20V_25C fast_1p32V_m40C
 clock-stage: signoff-shift_chain
-	for corner in $(SIGNOFF_CORNERS); do \
+	$(TIMED) for corner in $(SIGNOFF_CORNERS); do \
 	  $(PYTHON) -m mesoring clock-stage --timing $(BUILD)/signoff/shift_chain/timing/func/$$corner \
 	    --out $(BUILD)/shift_chain/clock_$$corner.json || exit 1; \
 	done
