@@ -40,9 +40,11 @@ Implementation
 --------------
 
 Synthesis maps all 130 registers to ``sg13g2_dfrbpq_1`` and the update stage's enables to 64
-``sg13g2_mux2`` cells. Every logic cell and every buffer that the flow adds is a kit cell on a CoreSite
-row. Our cells are the clock tree, one ``tiehi`` for the synchroniser's constant input and the
-``fill`` of the MesoSite rows.
+``sg13g2_mux2`` cells. It also drives ``update`` through seven ``clkbuf_x16``, which the flow's buffer
+removal takes out again during global placement, so that every clock buffer in the routed chain belongs
+to the tree. Every logic cell and every buffer that the flow adds is a kit cell on a CoreSite row. Our
+cells are the clock tree, one ``tiehi`` for the synchroniser's constant input and the ``fill`` of the
+MesoSite rows.
 
 The flow is OpenROAD-flow-scripts on the ihp-sg13g2 platform (``flow/shift_chain/config.mk``,
 ``make PDK=ihp-sg13g2 shift-chain``). Its settings are:
@@ -69,8 +71,8 @@ The hold margin is 50 ps on top of the SDC's 50 ps hold uncertainty, to cover th
 flow's parasitics and sign-off's extraction. It was chosen before any fault was planted and is not
 tuned. After the tree is built, ``flow/post_cts.tcl`` sets ``clock_tree_built``, reads the SDC again so
 that the port budgets follow the mean clock arrival, and repairs timing. The flow found no setup or hold
-violation. Repair buffered the two nets with a fanout over 8 (the released reset and ``update``) and
-added the port buffers.
+violation. During global placement, repair buffered the two nets with a fanout over 8, the released
+reset (129 loads) and ``update`` (64), and added the port buffers.
 
 ``flow/shift_chain/shift_chain.sdc`` gives the limits' budgets. The input and output delays count from
 ``at_mean_arrival clk``, the clock uncertainty is 200 ps for setup and 50 ps for hold, the fanout limit is

@@ -228,31 +228,36 @@ flexcell.
 
 `.ci/run` installs what it uses, runs `make PDK=ihp-sg13g2 test` and prints the pending list. The test
 target runs its parts as independent make targets under `make -k -j$(nproc)`, so that the Python tests,
-the own checks, the characterisation, the two blocks, the rings and the four signoff runs share the cores,
+the own checks, the characterisation, the three blocks, the rings and the five signoff runs share the cores,
 and each target prints its wall and CPU time on a `time:` line. The rings need only the drawn cells, so
-their build and signoff run start first and run beside the characterisation.
+their build and signoff run start first and run beside the characterisation. The shift chain starts as soon
+as the Liberty is written.
 
-| target | cost in `.ci/run` on a fresh clone of commit 2ebb6db, empty HOME, 8 cores (wall, CPU) |
+| target | cost in `.ci/run` on a fresh clone of commit ebcb765, empty HOME, 8 cores (wall, CPU) |
 | --- | --- |
-| whole `.ci/run`, including the virtual environment | 1003 s for `make test`, 16 min 43 s in all, 121.1 min of CPU (user and system) |
-| `rings`, ten rings placed, routed and streamed | 59 s, 2.0 min |
-| `signoff-rings` (spec 820 s, drc 107 s, faults 74 s, lvs and pex 29 s as signoff prints them) | 897 s, 60.6 min |
-| ring benches inside `signoff-rings`, ngspice CPU at typ, slow and fast | 18.2, 18.4 and 18.6 min |
-| `predict`, after `signoff-rings` and `ring-wires` | 2 s |
-| `pytest` (ring check, tap LVS, hybrid-row, datasheet, wire, prediction and study cases, characteriser and input-capacitance tests with their ngspice runs) | 793 s, 6.8 min |
-| `characterise`, 25 cells at three corners on 8 workers, 10 slews by 9 loads | 453 s, 28.1 min |
-| `sampler`, the flow from netlist to GDS and its test | 145 s, 2.0 min |
-| `drives-block`, the same for the second drives | 175 s, 3.0 min |
-| `signoff-mesoring` (faults 217 s, routed 54 s, abutment 48 s, arcs 43 s as signoff prints them) | 274 s, 8.5 min |
-| `signoff-drives`, after `signoff-mesoring` | 32 s, 2.4 min |
-| `signoff-kit_twins` | 27 s, 1.1 min |
-| `ring-bench-test`, `ring-wires` | 124 s, 4 s |
-| `hybrid-drc`, `tap-lvs`, `ring-check`, `datasheet-test` | 197 s, 168 s, 81 s, 32 s |
+| whole `.ci/run`, including the virtual environment | 1385 s for `make test`, 23 min 6 s in all, 167.7 min of CPU (user and system) |
+| `rings`, ten rings placed, routed and streamed | 75 s, 2.4 min |
+| `signoff-rings` (spec 1150 s, drc 144 s, faults 98 s, lvs and pex 20 s as signoff prints them) | 1251 s, 75.6 min |
+| ring benches inside `signoff-rings`, ngspice CPU at typ, slow and fast | 22.6, 23.2 and 22.6 min |
+| `predict`, after `signoff-rings` and `ring-wires` | 2 s, 0.1 min |
+| `pytest` (ring check, tap LVS, hybrid-row, datasheet, wire, prediction, study and clock-stage cases, characteriser and input-capacitance tests with their ngspice runs) | 1132 s, 8.9 min |
+| `characterise`, 25 cells at three corners on 8 workers, 10 slews by 9 loads | 614 s, 37.8 min |
+| `sampler`, the flow from netlist to GDS and its test | 198 s, 2.2 min |
+| `drives-block`, the same for the second drives | 228 s, 3.3 min |
+| `shift-chain`, the flow from RTL to GDS and its test | 316 s, 5.3 min |
+| `signoff-mesoring` (faults 331 s, abutment 64 s, arcs 63 s, routed 57 s as signoff prints them) | 397 s, 10.3 min |
+| `signoff-drives`, after `signoff-mesoring` | 32 s, 2.9 min |
+| `signoff-shift_chain` (drc 143 s, lvs 139 s, ir 133 s, mutants 132 s as signoff prints them) | 145 s, 8.4 min |
+| `clock-stage`, after `signoff-shift_chain` | 15 s, 0.2 min |
+| `signoff-kit_twins` | 38 s, 1.5 min |
+| `ring-bench-test`, `ring-wires` | 191 s, 6 s |
+| `hybrid-drc`, `tap-lvs`, `ring-check`, `datasheet-test` | 269 s, 250 s, 107 s, 43 s |
 
-The rings' build and signoff run are the longest chain and end the job, with their 30 bench runs (55
+The rings' build and signoff run are the longest chain and end the job, with their 30 bench runs (68
 minutes of ngspice CPU) beside the characterisation, the Python tests and the blocks, and the prediction
-follows them in 2 s. A 2-core machine should need about 65 to 75 minutes, from the 121 minutes of CPU.
-That estimate was not run.
+follows them in 2 s. The shift chain's flow, sign-off and worked stages follow the characterisation and
+end before the rings do. A 2-core machine should need about 85 to 95 minutes, from the 168 minutes of CPU. That estimate
+was not run.
 
 `make cold` and `make hot` are not in CI. In the run named in `doc/study.rst` they took 439 s (44 CPU-minutes)
 and 96 s, 385 s and 275 s (the 150 C characterisation, the typical sweep at 125 and 150 C, and the slow
