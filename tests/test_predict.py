@@ -54,8 +54,8 @@ def test_first_stage_rise_and_fall_are_its_own():
     first = stage_timing(rise=(0.030, 0.0, 0.0), fall=(0.012, 0.0, 0.0), rise_slew=(0.02, 0, 0), fall_slew=(0.02, 0, 0))
     rest = [stage_timing(**SAME) for _ in range(2)]
     result = predict.settle([first, *rest], "test ring")
-    assert result.nand_rise == pytest.approx(0.030e-9)
-    assert result.nand_fall == pytest.approx(0.012e-9)
+    assert result.nand_rise == pytest.approx(0.030e-9, rel=1e-6, abs=0)
+    assert result.nand_fall == pytest.approx(0.012e-9, rel=1e-6, abs=0)
 
 
 def test_edges_are_walked_through_the_sense():
@@ -65,7 +65,7 @@ def test_edges_are_walked_through_the_sense():
     reader = stage_timing(rise=(0.01, 1.0, 0), fall=(0.01, 0, 0), rise_slew=(0.02, 0, 0), fall_slew=(0.02, 0, 0))
     third = stage_timing(rise=(0.01, 0, 0), fall=(0.01, 0, 0), rise_slew=(0.02, 0, 0), fall_slew=(0.02, 0, 0))
     result = predict.settle([slow_fall, reader, third], "test ring")
-    assert result.delays[1]["rise"] == pytest.approx(0.06e-9)
+    assert result.delays[1]["rise"] == pytest.approx(0.06e-9, rel=1e-6, abs=0)
 
 
 def test_unequal_stages_in_both_orders():
@@ -74,8 +74,9 @@ def test_unequal_stages_in_both_orders():
     light = dict(rise=(0.010, 0, 0), fall=(0.008, 0, 0), rise_slew=(0.03, 0, 0), fall_slew=(0.03, 0, 0))
     ordered = predict.settle([stage_timing(**heavy), stage_timing(**light), stage_timing(**light)], "test ring")
     turned = predict.settle([stage_timing(**light), stage_timing(**light), stage_timing(**heavy)], "test ring")
-    assert ordered.period == pytest.approx(turned.period) == pytest.approx(0.126e-9)
-    assert (ordered.nand_rise, turned.nand_rise) == (pytest.approx(0.050e-9), pytest.approx(0.010e-9))
+    assert ordered.period == pytest.approx(turned.period, rel=1e-6, abs=0) == pytest.approx(0.126e-9, rel=1e-6, abs=0)
+    assert ordered.nand_rise == pytest.approx(0.050e-9, rel=1e-6, abs=0)
+    assert turned.nand_rise == pytest.approx(0.010e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("constant", ["rise", "fall"])
@@ -91,8 +92,8 @@ def test_settling_waits_for_both_edges(constant):
                         **{f"{constant}_slew": (0.001, 0, 0), f"{moving}_slew": (0.05, 0, 0)})
     result = predict.settle([first, middle, last], "test ring")
     # the first stage's output edge named constant reads the input's other edge, the moving one
-    assert result.delays[0][constant] == pytest.approx(0.06e-9)
-    assert result.delays[0][moving] == pytest.approx(0.01e-9)
+    assert result.delays[0][constant] == pytest.approx(0.06e-9, rel=1e-6, abs=0)
+    assert result.delays[0][moving] == pytest.approx(0.01e-9, rel=1e-6, abs=0)
 
 
 def test_a_slow_settling_loop_settles():
@@ -128,7 +129,7 @@ def test_slew_just_below_the_lowest_index_point_fails():
 def test_slew_at_the_lowest_index_point_is_read():
     timings = [stage_timing(rise=(0.01, 0, 0), fall=(0.01, 0, 0), rise_slew=(0.001, 0, 0),
                             fall_slew=(0.001, 0, 0)) for _ in range(3)]
-    assert predict.settle(timings, "test ring").period == pytest.approx(0.06e-9)
+    assert predict.settle(timings, "test ring").period == pytest.approx(0.06e-9, rel=1e-6, abs=0)
 
 
 # THE VERDICT
