@@ -202,8 +202,9 @@ and 0.5 ps to the CLK pin, 89.5 ps in all, on a rising edge.
 corners and fails when one differs from the report by more than 3 % or lies nearer the other edge's
 table. The level-2 ``clkbuf_x4`` stages agree within +0.9 to +2.3 %, and their other edge is off by
 +5.7 to +6.7 %. The leaf stages agree within 0.03 %, with the other edge off by -1.5 to -3.5 %, because
-``clkbuf_x16`` is balanced. A factor of 2 is caught everywhere, and a swapped edge at the ``clkbuf_x4``
-stages.
+``clkbuf_x16`` is balanced. A factor of 2 is caught everywhere. A swapped edge is caught by the 3 % limit
+at the ``clkbuf_x4`` stages, and at every stage by the rule that the worked edge lie nearer than the
+other.
 
 Run times
 ---------
