@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..liberty import LibertyError, interpolate, read_liberty
+from ..liberty import LibertyError, interpolate
+from ..rings.library import LibraryError, input_capacitance, read_files
 
 LIMIT = 0.03  # hand-worked stage delay within 3 % of signoff's report
 MEAN_AGREEMENT = 0.5e-3  # ns: our mean clock arrival against signoff's figure
@@ -174,13 +175,13 @@ def elmore(net, driver, sink, pin_caps):
 
 # LIBERTY
 class Cells:
+    """The cells of signoff's Liberty files, read as the ring prediction reads ours."""
+
     def __init__(self, paths):
-        self.cells = {}
-        for path in paths:
-            library = read_liberty(path)
-            scales = library["scales"]
-            for name, cell in library["cells"].items():
-                self.cells.setdefault(name, dict(cell, cap=scales["capacitive_load_unit"], time=scales["time_unit"]))
+        try:
+            self.cells = read_files(paths)
+        except LibraryError as error:
+            raise TreeError(str(error)) from None
 
     def cell(self, master):
         if master not in self.cells:
@@ -188,16 +189,11 @@ class Cells:
         return self.cells[master]
 
     def pin_cap(self, master, pin, edge):
-        cell = self.cell(master)
-        figures = cell["inputs"].get(pin)
-        if figures is None:
-            raise TreeError(f"{master} has no input pin {pin} in its Liberty")
-        value = figures.get(f"{edge}_capacitance")
-        if value is None:
-            value = figures.get("capacitance")
-        if value is None:
-            raise TreeError(f"{master} pin {pin} has no capacitance")
-        return value * cell["cap"]
+        """Input capacitance in F for one edge."""
+        try:
+            return input_capacitance(self.cell(master), master, pin, edge) * 1e-15
+        except LibraryError as error:
+            raise TreeError(str(error)) from None
 
     def delay(self, master, edge, slew, load):
         """Cell delay in s for an output edge at an input slew in s and a load in F."""
@@ -208,7 +204,8 @@ class Cells:
         table = arcs[0]["tables"].get(f"cell_{edge}")
         if table is None:
             raise TreeError(f"{master} has no cell_{edge} table")
-        return interpolate(table, slew / cell["time"], load / cell["cap"]) * cell["time"]
+        time = cell["time_scale"]
+        return interpolate(table, slew / time, load * 1e15 / cell["scale"]) * time
 
 
 # STAGE

@@ -13,11 +13,10 @@ class LibraryError(ValueError):
     pass
 
 
-def read_cells(folder, corner):
-    """Every cell of the corner's Liberty files in folder, by name; a cell in two files is an error."""
+def read_files(paths):
+    """Every cell of the Liberty files, by name, with its scales; a cell in two files is an error."""
     cells = {}
-    for pattern in LIBERTY_FILES:
-        path = Path(folder) / pattern.format(corner=corner)
+    for path in paths:
         try:
             library = read_liberty(path)
         except LibertyError as error:
@@ -29,6 +28,29 @@ def read_cells(folder, corner):
                 raise LibraryError(f"{path}: {name} is also in {cells[name]['path']}")
             cells[name] = dict(cell, path=path, scale=scale, time_scale=time_scale)
     return cells
+
+
+def read_cells(folder, corner):
+    """Every cell of the corner's Liberty files in folder."""
+    return read_files(Path(folder) / pattern.format(corner=corner) for pattern in LIBERTY_FILES)
+
+
+def input_capacitance(cell, master, pin, edge=None):
+    """An input pin's capacitance in fF from a cell of read_files: the mean of rise and fall, or that of one
+    edge ("rise" or "fall").
+
+    An edge's value is the pin's rise_ or fall_capacitance where the Liberty gives it, as static timing reads
+    it, and its capacitance otherwise.
+    """
+    if pin not in cell["inputs"]:
+        raise LibraryError(f"{cell['path']}: {master} has no input pin {pin}")
+    figures = cell["inputs"][pin]
+    value = figures["capacitance"] if edge is None else figures.get(f"{edge}_capacitance")
+    if value is None:
+        value = figures["capacitance"]
+    if value is None:
+        raise LibraryError(f"{cell['path']}: pin {pin} of {master} has no capacitance")
+    return value * cell["scale"]
 
 
 def clock_capacitance(folder, corner):
@@ -62,20 +84,8 @@ class Library:
         return self.cells[name]
 
     def pin_capacitance(self, master, pin, edge=None):
-        """The pin's capacitance in fF: the mean of rise and fall, or that of one edge ("rise" or "fall").
-
-        An edge's value is the pin's rise_ or fall_capacitance where the Liberty gives it, as static timing
-        reads it, and its capacitance otherwise.
-        """
+        """The pin's capacitance in fF as input_capacitance gives it; the divider flip-flop's CLK pin from our
+        own measurement."""
         if master == FLOP and pin == "CLK":
             return sum(self.clock) / 2 if edge is None else self.clock[("rise", "fall").index(edge)]
-        cell = self.cell(master)
-        if pin not in cell["inputs"]:
-            raise LibraryError(f"{cell['path']}: {master} has no input pin {pin}")
-        figures = cell["inputs"][pin]
-        value = figures["capacitance"] if edge is None else figures.get(f"{edge}_capacitance")
-        if value is None:
-            value = figures["capacitance"]
-        if value is None:
-            raise LibraryError(f"{cell['path']}: pin {pin} of {master} has no capacitance")
-        return value * cell["scale"]
+        return input_capacitance(self.cell(master), master, pin, edge)
