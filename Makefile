@@ -43,9 +43,9 @@ TIMED = TIMEFORMAT="time: $@ %R s wall, %U s user, %S s system"; time
 
 KIT_LEF = $(PDK_ROOT)/$(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-# The platform sets the site, the ties and the smallest buffer unconditionally, so a block names ours here,
-# the buffer with the block
-ORFS_OWN := PLACE_SITE=MesoSite TIEHI_CELL_AND_PORT='tiehi L_HI' TIELO_CELL_AND_PORT='tielo L_LO'
+# The platform sets the site, the ties and the smallest buffer unconditionally, so a block names our ties here,
+# and its site and buffer with the block
+ORFS_OWN := TIEHI_CELL_AND_PORT='tiehi L_HI' TIELO_CELL_AND_PORT='tielo L_LO'
 
 # KIT GUARD: STOP BEFORE ANYTHING IS WRITTEN
 ifneq ($(PDK),$(KIT))
@@ -139,11 +139,11 @@ define orfs_block
 endef
 
 sampler: models
-	$(call orfs_block,sampler,test_sampler.py,MIN_BUF_CELL_AND_PORTS='buf_x8 A X')
+	$(call orfs_block,sampler,test_sampler.py,PLACE_SITE=MesoSite MIN_BUF_CELL_AND_PORTS='buf_x8 A X')
 
 # The second drives get a block of their own, with buf_x2 as the smallest buffer
 drives-block: models
-	$(call orfs_block,drives,test_drives_block.py,MIN_BUF_CELL_AND_PORTS='buf_x2 A X')
+	$(call orfs_block,drives,test_drives_block.py,PLACE_SITE=MesoSite MIN_BUF_CELL_AND_PORTS='buf_x2 A X')
 
 # The shift chain: kit flip-flops and a clock tree of our clkbuf cells on MesoHybrid rows
 shift-chain: models
@@ -249,7 +249,8 @@ signoff-kit_twins: models
 signoff-shift_chain: shift-chain
 	$(TIMED) signoff run signoff/shift_chain.toml
 
-# one clock-tree stage at each corner worked from our Liberty and signoff's extraction, beside its timing report
+# the chain's clock tree at each corner, and its buffer stages worked from our Liberty and signoff's extraction
+# beside signoff's timing report
 SIGNOFF_CORNERS := slow_1p08V_125C typ_1p20V_25C fast_1p32V_m40C
 clock-stage: signoff-shift_chain
 	$(TIMED) for corner in $(SIGNOFF_CORNERS); do \

@@ -27,10 +27,10 @@ export CTS_BUF_LIST = clkbuf_x16 clkbuf_x4
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# clkbuf_x16 drives the root and clkbuf_x4 the levels below it. The tree builder's dummy loads would be kit
-# inverters on the clock nets, so none are added.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} -root_buf clkbuf_x16 -tree_buf clkbuf_x4 \
-  -sink_clustering_buffer clkbuf_x4 -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+# clkbuf_x16 is the root and clkbuf_x4 the tree buffer; the builder still sizes the leaves that drive the
+# flip-flops to clkbuf_x16. Its dummy loads would be kit inverters on the clock nets, so none are added.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} -root_buf clkbuf_x16 \
+  -tree_buf clkbuf_x4 -sink_clustering_buffer clkbuf_x4 -sink_clustering_size $(CTS_CLUSTER_SIZE) \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -dont_use_dummy_load
 
 # REPAIR AT BOTH ENDS
