@@ -194,12 +194,15 @@ Nothing that was signed off below the chip is built again inside it.
   stand in one column in the order of their enables, at least 2 um apart, and each is raised until its
   ``VDD_DIV`` rail lies on a core VDD rail (``flow/chip/macros.tcl``). ``make ring-views`` writes their
   Liberty at the three kit corners and a Verilog model for each, which oscillates at the ring's signed-off
-  typical frequency and divides by 128. Both are committed in ``views/rings/``. ``EN``'s capacitance is
-  simulated on the ring's extracted netlist, 66.66 fF for ``ring_x1`` at typ_1p20V_25C. The hand sum from
-  the kit's Liberty and the extracted wire gives 57.77 fF, 15.4 % less, which misses the test's 15 % and
-  stands as a listed miss. The kit's Liberty gives ``RESET_B`` of ``sg13g2_dfrbp_1`` 5.13 fF and ``A`` of
-  ``sg13g2_nand2_1`` 2.89 fF, where the same measurement on their extracted netlists finds 6.15 fF and
-  3.31 fF.
+  typical frequency and divides by 128. Both are committed in ``views/rings/``. The arc from ``EN`` to
+  ``OUT`` carries the A to X tables of the kit's ``sg13g2_buf_2``, which drives ``OUT``, alone and is not
+  the ring's own time from ``EN`` to ``OUT``, which is far longer because it takes the ring's start and the
+  divider's seven stages. The chip's timing does not use the arc, because each ``OUT`` is a clock.
+  ``EN``'s capacitance is simulated on the ring's extracted netlist, 66.66 fF for ``ring_x1`` at
+  typ_1p20V_25C. The hand sum from the kit's Liberty and the extracted wire gives 57.77 fF, 15.4 % less,
+  which misses the test's 15 % and stands as a listed miss. The kit's Liberty gives ``RESET_B`` of
+  ``sg13g2_dfrbp_1`` 5.13 fF and ``A`` of ``sg13g2_nand2_1`` 2.89 fF, where the same measurement on their
+  extracted netlists finds 6.15 fF and 3.31 fF.
 - The select logic is eight kit cells: an ``sg13g2_or2_1`` and an ``sg13g2_nand2_1`` that decode the
   unused codes, and for each output an ``sg13g2_mux4_1``, an ``sg13g2_mux2_1`` and an ``sg13g2_and2_1``
   that gates the output low. The flow added one hold buffer (``sg13g2_dlygate4sd3_1``) on ``sin``.

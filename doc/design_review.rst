@@ -487,3 +487,8 @@ Found while building the test chip
        netlist when an earlier run passed on the same GDS.
      - The rings' own sign-off compares each ring with its CDL by netgen and passes, and
        ``tests/built/test_chip.py`` holds each ring cell in the chip equal in every shape to that layout.
+   * - H5
+     - The rings' Liberty gives ``EN`` to ``OUT`` ``sg13g2_buf_2``'s tables alone, without the ring's start
+       and the divider's seven stages.
+     - Stated in the README and the test chip's Blocks; each ``OUT`` is a clock.
+     - Nothing compares it with the ring.

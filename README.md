@@ -224,7 +224,10 @@ Nothing that was signed off below the chip is built again inside it:
 - `make ring-views` (`mesoring ring-views`, mesoring/rings/macro.py) writes each ring's Liberty at the kit's
   three corners, with `EN`'s capacitance simulated on the ring's extracted netlist and `OUT` driven as the
   kit's `sg13g2_buf_2`, and a Verilog model that oscillates at the ring's signed-off typical frequency and
-  divides by 128. They are committed in `views/rings/` beside the abstract LEF.
+  divides by 128. They are committed in `views/rings/` beside the abstract LEF. The arc from `EN` to `OUT`
+  carries the A to X tables of that buffer alone and is not the ring's own time from `EN` to `OUT`, which is
+  far longer because it takes the ring's start and the divider's seven stages. The chip's timing does not use
+  the arc, because each `OUT` is a clock.
 - `make chain-views` writes the chain's abstract LEF and a timing model at each corner from its routed
   database and sign-off's extraction, one corner a session, from `flow/shift_chain/views.sdc`, which gives the
   clock port no driving cell. They are committed in `views/chain/`.
